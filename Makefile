@@ -1,0 +1,55 @@
+# ------------------------------------------------------------------------------------------
+# Makefile  kreadcolumn build, benches and sign-off
+# ------------------------------------------------------------------------------------------
+
+SHELL       := /bin/bash
+export PDK  := ihp-sg13g2
+PYTHON      ?= python3
+CONFIGS     := $(wildcard signoff/*.toml)
+CONFIG      := signoff/kreadcolumn.toml
+
+CELLS       := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS    := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all build netlists typical test unit signoff overrange corners layout model datasheet \
+        sweep-ripple clean
+
+all: build
+
+build: netlists seq-netlist
+
+# ---- main runs -------------------------------------------------------------------------------
+typical: build
+	signoff sim $(CONFIG) frame --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration is signed off whole; a failed run stops the target.
+signoff: build
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: unit signoff
+
+overrange: build
+	signoff sim $(CONFIG) overrange --corner tt
+
+# ---- later stages ----------------------------------------------------------------------------
+corners layout model datasheet sweep-ripple:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+# ---- leaf netlists from xschem --------------------------------------------------------------
+# xschem comments out the top cell's .subckt and .ends lines, so restore them for plain ngspice
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(HOME)/.xschem build/netlist/raw
+	cd xschem && xschem --rcfile xschemrc -n -s -q -x -o $(CURDIR)/build/netlist/raw \
+	    --tcl 'set undo_type memory' $*.sch
+	@test -s build/netlist/raw/$*.spice || { echo "xschem wrote no netlist for $*"; exit 1; }
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' build/netlist/raw/$*.spice > $@
+
+clean:
+	rm -rf build
+
+-include mk/*.mk

@@ -1,0 +1,67 @@
+* ------------------------------------------------------------------------------------------
+* controls.spice  logic-level row read controls for short benches
+* ------------------------------------------------------------------------------------------
+* One row read takes `period` ticks and repeats: PHI1 with every CS on, the row reset, then
+* the transfer (PHI2) of one column, as the sequencer does it. PHI1 and PHI2 last p1 and p2
+* ticks (9 and 6 in the product). The first period holds the row in reset until its reset
+* slot, so the operating point starts with a reset pixel. Row 0 stays selected and rows 1
+* to 3 stay in reset.
+* Each control is a PWL source with 100 ps edges driving a kit buffer through 100 ohm.
+
+.subckt logic_drive SOURCE OUT VDDD VSS
+rsource SOURCE in 100
+xbuffer OUT in VDDD VSS sg13g2_buf_2
+.ends logic_drive
+
+.subckt read_controls lv_rst0 lv_rst1 lv_rst2 lv_rst3 lv_sel0 lv_sel1 lv_sel2 lv_sel3
++ lv_cs0 lv_cs1 lv_cs2 lv_cs3 lv_phi1 lv_phi2 lv_phir VDDD VSS
++ tick=15.625n period=32 p1=9 p2=6 column=0
+.param tr  = 100p
+.param hi  = {vddd}
+.param tp  = {period*tick}
+.param ton1 = {tick}
+.param toff1 = {(1+p1)*tick}
+.param trst = {(2+p1)*tick}
+.param trsto = {(6+p1)*tick}
+.param tb   = {(9+p1)*tick}
+.param ton2 = {(10+p1)*tick}
+.param toff2 = {(10+p1+p2)*tick}
+.param tphir = {(11+p1+p2)*tick}
+.param a0 = {column == 0 ? vddd : 0}
+.param a1 = {column == 1 ? vddd : 0}
+.param a2 = {column == 2 ? vddd : 0}
+.param a3 = {column == 3 ? vddd : 0}
+
+* ---- sources ------------------------------------------------------------------------------
+vrst0 srst0 VSS pwl(0 {hi} {trsto} {hi} {trsto+tr} 0 {tp+trst} 0 {tp+trst+tr} {hi}
++ {tp+trsto} {hi} {tp+trsto+tr} 0 {2*tp} 0) r={tp}
+vhigh shigh VSS dc {hi}
+vphi1 sphi1 VSS pwl(0 0 {ton1} 0 {ton1+tr} {hi} {toff1} {hi} {toff1+tr} 0 {tp} 0) r=0
+vphi2 sphi2 VSS pwl(0 0 {ton2} 0 {ton2+tr} {hi} {toff2} {hi} {toff2+tr} 0 {tp} 0) r=0
+vphir sphir VSS pwl(0 {hi} {tb} {hi} {tb+tr} 0 {tphir} 0 {tphir+tr} {hi} {tp} {hi}) r=0
+vcs0 scs0 VSS pwl(0 0 {ton1} 0 {ton1+tr} {hi} {toff1} {hi} {toff1+tr} 0
++ {ton2} 0 {ton2+tr} {a0} {toff2} {a0} {toff2+tr} 0 {tp} 0) r=0
+vcs1 scs1 VSS pwl(0 0 {ton1} 0 {ton1+tr} {hi} {toff1} {hi} {toff1+tr} 0
++ {ton2} 0 {ton2+tr} {a1} {toff2} {a1} {toff2+tr} 0 {tp} 0) r=0
+vcs2 scs2 VSS pwl(0 0 {ton1} 0 {ton1+tr} {hi} {toff1} {hi} {toff1+tr} 0
++ {ton2} 0 {ton2+tr} {a2} {toff2} {a2} {toff2+tr} 0 {tp} 0) r=0
+vcs3 scs3 VSS pwl(0 0 {ton1} 0 {ton1+tr} {hi} {toff1} {hi} {toff1+tr} 0
++ {ton2} 0 {ton2+tr} {a3} {toff2} {a3} {toff2+tr} 0 {tp} 0) r=0
+
+* ---- buffers ------------------------------------------------------------------------------
+xdrst0 srst0 lv_rst0 VDDD VSS logic_drive
+xdrst1 shigh lv_rst1 VDDD VSS logic_drive
+xdrst2 shigh lv_rst2 VDDD VSS logic_drive
+xdrst3 shigh lv_rst3 VDDD VSS logic_drive
+xdsel0 shigh lv_sel0 VDDD VSS logic_drive
+xdsel1 VSS   lv_sel1 VDDD VSS logic_drive
+xdsel2 VSS   lv_sel2 VDDD VSS logic_drive
+xdsel3 VSS   lv_sel3 VDDD VSS logic_drive
+xdcs0  scs0  lv_cs0  VDDD VSS logic_drive
+xdcs1  scs1  lv_cs1  VDDD VSS logic_drive
+xdcs2  scs2  lv_cs2  VDDD VSS logic_drive
+xdcs3  scs3  lv_cs3  VDDD VSS logic_drive
+xdphi1 sphi1 lv_phi1 VDDD VSS logic_drive
+xdphi2 sphi2 lv_phi2 VDDD VSS logic_drive
+xdphir sphir lv_phir VDDD VSS logic_drive
+.ends read_controls

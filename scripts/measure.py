@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------
+# measure.py  figures of the kreadcolumn benches from ngspice logs
+# ------------------------------------------------------------------------------------------
+"""Reads the lines that a bench deck echoes into its log and prints the bench's figures.
+
+A deck writes one line per reading, for example `sample 3 40000 0.3521`
+(index, injected electrons, differential output in volts) or
+`step 2 -1.2e-4 3.1e-3` (placement, differential and single-ended change in volts).
+Every post-processing step fails loudly on a missing, short or garbled log.
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+FULL_SCALE_E = 60000
+GAIN_WINDOW_UV = (6.0, 12.0)
+NULL_LIMIT_MV = 0.03
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---- parsing --------------------------------------------------------------------------------
+def records(text, keyword, fields):
+    """Rows of floats from lines that start with keyword; any such line that does not parse fails."""
+    found = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0] != keyword:
+            continue
+        if len(words) != fields + 1:
+            raise MeasureError(f"line {number}: expected {fields} numbers after '{keyword}': {line!r}")
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise MeasureError(f"line {number}: not a number in {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"line {number}: value is not finite in {line!r}")
+        found.append(values)
+    if not found:
+        raise MeasureError(f"no '{keyword}' line in the log")
+    return found
+
+
+def samples(text, expected):
+    rows = records(text, "sample", 3)
+    indices = [int(row[0]) for row in rows]
+    if sorted(indices) != list(range(expected)):
+        raise MeasureError(f"expected samples 0 to {expected - 1}, found {sorted(indices)}")
+    rows.sort(key=lambda row: row[0])
+    return [row[1] for row in rows], [row[2] for row in rows]
+
+
+# ---- line fits ------------------------------------------------------------------------------
+def least_squares(x, y):
+    count = len(x)
+    if count < 2 or len(set(x)) < 2:
+        raise MeasureError("a line needs two distinct charges")
+    mean_x, mean_y = sum(x) / count, sum(y) / count
+    sxx = sum((a - mean_x) ** 2 for a in x)
+    sxy = sum((a - mean_x) * (b - mean_y) for a, b in zip(x, y))
+    slope = sxy / sxx
+    return slope, mean_y - slope * mean_x
+
+
+def end_points(x, y):
+    low, high = x.index(min(x)), x.index(max(x))
+    slope = (y[high] - y[low]) / (x[high] - x[low])
+    return slope, y[low] - slope * x[low]
+
+
+def deviations(x, y, slope, offset):
+    return [b - (slope * a + offset) for a, b in zip(x, y)]
+
+
+# ---- figures --------------------------------------------------------------------------------
+def frame_figures(x, y, full_scale=FULL_SCALE_E, window=GAIN_WINDOW_UV):
+    """pixels within 1 % FS of the fitted line, counted only while the fitted gain is in window"""
+    slope, offset = least_squares(x, y)
+    span = abs(slope) * full_scale
+    if span == 0:
+        raise MeasureError("the fitted line is flat")
+    errors = [abs(value) / span * 100 for value in deviations(x, y, slope, offset)]
+    gain_uv = slope * 1e6
+    inside = window[0] <= gain_uv <= window[1]
+    return {
+        "pixels_ok": sum(error <= 1.0 for error in errors) if inside else 0,
+        "cg_fit_uv": gain_uv,
+        "inl_fit_pct": max(errors),
+    }
+
+
+def inl_figures(x, y):
+    slope, offset = end_points(x, y)
+    span = abs(slope) * (max(x) - min(x))
+    if span == 0:
+        raise MeasureError("the end points are equal")
+    errors = [abs(value) / span * 100 for value in deviations(x, y, slope, offset)]
+    return {"inl_pct": max(errors), "cg_endpoint_uv": slope * 1e6}
+
+
+def worst_magnitude(values):
+    if not values:
+        raise MeasureError("no value to judge")
+    return max(abs(value) for value in values)
+
+
+def supply_figures(text):
+    """Placements 0 to 3 carry one 20 mV edge each; placement 4 is the null case with none."""
+    rows = records(text, "step", 3)
+    placements = {int(row[0]): row for row in rows}
+    if sorted(placements) != [0, 1, 2, 3, 4] or len(rows) != 5:
+        raise MeasureError(f"expected placements 0 to 4, found {sorted(int(row[0]) for row in rows)}")
+    null_mv = abs(placements[4][1]) * 1e3
+    if null_mv >= NULL_LIMIT_MV:
+        raise MeasureError(f"null case reads {null_mv:.4f} mV, at least {NULL_LIMIT_MV} mV")
+    return {
+        "step_mv": worst_magnitude([placements[k][1] for k in range(4)]) * 1e3,
+        "single_ended_mv": worst_magnitude([placements[k][2] for k in range(4)]) * 1e3,
+        "null_mv": null_mv,
+    }
+
+
+def settle_error_pct(start, early, final):
+    """error at the early instant against the final value, as a share of the step"""
+    if final == start:
+        raise MeasureError("the phase has no step to settle")
+    return abs(early - final) / abs(final - start) * 100
+
+
+def settle_figures(text):
+    rows = records(text, "settle", 4)
+    phases = {int(row[0]): row[1:] for row in rows}
+    if sorted(phases) != [1, 2] or len(rows) != 2:
+        raise MeasureError("expected phases 1 and 2")
+    return {f"phi{phase}_pct": settle_error_pct(*phases[phase]) for phase in (1, 2)}
+
+
+# ---- command line ---------------------------------------------------------------------------
+def log_text(argument):
+    path = Path(argument) if argument else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    if not path.is_file():
+        raise MeasureError(f"no log at {path}")
+    return path.read_text(errors="replace")
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in ("frame", "inl", "supply", "settle"):
+        print("usage: measure.py frame|inl|supply|settle [LOG]", file=sys.stderr)
+        return 2
+    try:
+        text = log_text(argv[2] if len(argv) > 2 else None)
+        if argv[1] == "frame":
+            figures = frame_figures(*samples(text, 16))
+        elif argv[1] == "inl":
+            figures = inl_figures(*samples(text, 7))
+        elif argv[1] == "supply":
+            figures = supply_figures(text)
+        else:
+            figures = settle_figures(text)
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

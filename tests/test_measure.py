@@ -1,0 +1,146 @@
+# ------------------------------------------------------------------------------------------
+# test_measure.py  tests of the bench figures in scripts/measure.py
+# ------------------------------------------------------------------------------------------
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import measure  # noqa: E402
+
+CHARGES = [60000, 0, 28000, 44000, 8000, 52000, 20000, 36000, 56000, 4000, 40000, 12000, 24000, 48000, 16000, 32000]
+
+
+def frame_log(gain, offset=0.004, bump=None, drop=None):
+    lines = ["power_mw = 2.1"]
+    for pixel, charge in enumerate(CHARGES):
+        if pixel == drop:
+            continue
+        value = offset + gain * charge + (bump[1] if bump and bump[0] == pixel else 0)
+        lines.append(f"sample {pixel} {charge} {value:.9g}")
+    return "\n".join(lines) + "\n"
+
+
+def run(kind, path):
+    return subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), kind, str(path)],
+                          capture_output=True, text=True)
+
+
+# ---- frame ----------------------------------------------------------------------------------
+def test_frame_linear_gain():
+    figures = measure.frame_figures(*measure.samples(frame_log(9e-6), 16))
+    assert figures["pixels_ok"] == 16
+    assert figures["cg_fit_uv"] == pytest.approx(9.0, rel=1e-6)
+    assert figures["inl_fit_pct"] < 1e-4
+
+
+def test_frame_one_pixel_off_by_two_percent():
+    # 2 % of full scale (60,000 e- at 9 uV/e- is 0.54 V) on the pixel after full scale
+    figures = measure.frame_figures(*measure.samples(frame_log(9e-6, bump=(1, 0.0108)), 16))
+    assert figures["pixels_ok"] == 15
+    assert 1.5 < figures["inl_fit_pct"] < 2.0
+
+
+def test_frame_gain_outside_window_counts_nothing():
+    doubled = measure.frame_figures(*measure.samples(frame_log(18e-6), 16))
+    assert doubled["cg_fit_uv"] == pytest.approx(18.0, rel=1e-6)
+    assert doubled["pixels_ok"] == 0
+    inverted = measure.frame_figures(*measure.samples(frame_log(-9e-6), 16))
+    assert inverted["cg_fit_uv"] == pytest.approx(-9.0, rel=1e-6)
+    assert inverted["pixels_ok"] == 0
+
+
+def test_frame_missing_pixel_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(frame_log(9e-6, drop=12))
+    result = run("frame", path)
+    assert result.returncode != 0 and "pixel_ok" not in result.stdout
+    assert "expected samples" in result.stderr
+
+
+def test_frame_garbled_line_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(frame_log(9e-6).replace("sample 7 36000", "sample 7 36000 0.1 extra"))
+    assert run("frame", path).returncode != 0
+
+
+def test_frame_without_log_fails(tmp_path):
+    result = run("frame", tmp_path / "absent.log")
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_frame_prints_figures(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(frame_log(8e-6))
+    result = run("frame", path)
+    assert result.returncode == 0
+    assert "pixels_ok = 16" in result.stdout
+    assert "cg_fit_uv = 8" in result.stdout
+
+
+# ---- integral nonlinearity ------------------------------------------------------------------
+def test_inl_bowed_case():
+    # 30,000 e- reads 2.1 mV low against the 0.54 V end-point line
+    figures = measure.inl_figures(*measure.samples((CASES / "inl_bowed.log").read_text(), 7))
+    assert figures["inl_pct"] == pytest.approx(0.0021 / 0.54 * 100, rel=1e-3)
+    assert figures["cg_endpoint_uv"] == pytest.approx(9.0, rel=1e-6)
+
+
+def test_inl_of_straight_line_is_zero():
+    x = [10000 * k for k in range(7)]
+    figures = measure.inl_figures(x, [0.1 - 8e-6 * value for value in x])
+    assert figures["inl_pct"] < 1e-9
+    assert figures["cg_endpoint_uv"] == pytest.approx(-8.0)
+
+
+# ---- supply step ----------------------------------------------------------------------------
+def test_supply_worst_placement():
+    figures = measure.supply_figures((CASES / "supply_ok.log").read_text())
+    assert figures["step_mv"] == pytest.approx(0.65)
+    assert figures["single_ended_mv"] == pytest.approx(6.0)
+    assert figures["null_mv"] == pytest.approx(0.001)
+
+
+@pytest.mark.parametrize("values", [[0.2, -0.9, 0.4], [-0.9, 0.4, 0.2], [0.4, 0.2, 0.9]])
+def test_worst_magnitude_in_any_order(values):
+    assert measure.worst_magnitude(values) == pytest.approx(0.9)
+
+
+def test_supply_null_case_above_limit_fails():
+    with pytest.raises(measure.MeasureError, match="null case"):
+        measure.supply_figures((CASES / "supply_null_high.log").read_text())
+
+
+def test_supply_nan_fails():
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.supply_figures((CASES / "supply_nan.log").read_text())
+
+
+def test_supply_missing_placement_fails():
+    text = "\n".join(line for line in (CASES / "supply_ok.log").read_text().splitlines() if not line.startswith("step 2"))
+    with pytest.raises(measure.MeasureError, match="placements"):
+        measure.supply_figures(text)
+
+
+# ---- settling -------------------------------------------------------------------------------
+def test_settle_case():
+    figures = measure.settle_figures((CASES / "settle_ok.log").read_text())
+    assert figures["phi1_pct"] == pytest.approx(0.0606, rel=1e-2)
+    assert figures["phi2_pct"] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_settle_error_sign_and_direction():
+    # a falling and a rising step, each 0.2 % short of the final value
+    assert measure.settle_error_pct(1.0, 0.5010, 0.5) == pytest.approx(0.2)
+    assert measure.settle_error_pct(0.5, 0.9992, 1.0) == pytest.approx(0.16)
+    assert measure.settle_error_pct(0.0, 0.498, 0.5) == pytest.approx(0.4)
+
+
+def test_settle_without_step_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.settle_error_pct(0.3, 0.3, 0.3)
