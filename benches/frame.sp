@@ -73,7 +73,8 @@ xdark3 ED3 0 ase
 .control
 set num_threads=1
 save v(outp) v(outn) v(valid) v(frame) i(vdda) i(vddd)
-tran 0.2n $&tstop
+tran 1n $&tstop
+let vdiff = v(outp) - v(outn)
 
 * ---- power over READ ----------------------------------------------------------------------
 meas tran read_start when v(frame)=$&vhalf rise=1
@@ -85,52 +86,52 @@ print power_mw
 
 * ---- pixel samples ------------------------------------------------------------------------
 meas tran t0 when v(valid)=$&vhalf fall=1
-meas tran out0 find v(outp,outn) at=$&t0
+meas tran out0 find vdiff at=$&t0
 echo "sample 0 60000 $&out0"
 meas tran t1 when v(valid)=$&vhalf fall=2
-meas tran out1 find v(outp,outn) at=$&t1
+meas tran out1 find vdiff at=$&t1
 echo "sample 1 0 $&out1"
 meas tran t2 when v(valid)=$&vhalf fall=3
-meas tran out2 find v(outp,outn) at=$&t2
+meas tran out2 find vdiff at=$&t2
 echo "sample 2 28000 $&out2"
 meas tran t3 when v(valid)=$&vhalf fall=4
-meas tran out3 find v(outp,outn) at=$&t3
+meas tran out3 find vdiff at=$&t3
 echo "sample 3 44000 $&out3"
 meas tran t4 when v(valid)=$&vhalf fall=5
-meas tran out4 find v(outp,outn) at=$&t4
+meas tran out4 find vdiff at=$&t4
 echo "sample 4 8000 $&out4"
 meas tran t5 when v(valid)=$&vhalf fall=6
-meas tran out5 find v(outp,outn) at=$&t5
+meas tran out5 find vdiff at=$&t5
 echo "sample 5 52000 $&out5"
 meas tran t6 when v(valid)=$&vhalf fall=7
-meas tran out6 find v(outp,outn) at=$&t6
+meas tran out6 find vdiff at=$&t6
 echo "sample 6 20000 $&out6"
 meas tran t7 when v(valid)=$&vhalf fall=8
-meas tran out7 find v(outp,outn) at=$&t7
+meas tran out7 find vdiff at=$&t7
 echo "sample 7 36000 $&out7"
 meas tran t8 when v(valid)=$&vhalf fall=9
-meas tran out8 find v(outp,outn) at=$&t8
+meas tran out8 find vdiff at=$&t8
 echo "sample 8 56000 $&out8"
 meas tran t9 when v(valid)=$&vhalf fall=10
-meas tran out9 find v(outp,outn) at=$&t9
+meas tran out9 find vdiff at=$&t9
 echo "sample 9 4000 $&out9"
 meas tran t10 when v(valid)=$&vhalf fall=11
-meas tran out10 find v(outp,outn) at=$&t10
+meas tran out10 find vdiff at=$&t10
 echo "sample 10 40000 $&out10"
 meas tran t11 when v(valid)=$&vhalf fall=12
-meas tran out11 find v(outp,outn) at=$&t11
+meas tran out11 find vdiff at=$&t11
 echo "sample 11 12000 $&out11"
 meas tran t12 when v(valid)=$&vhalf fall=13
-meas tran out12 find v(outp,outn) at=$&t12
+meas tran out12 find vdiff at=$&t12
 echo "sample 12 24000 $&out12"
 meas tran t13 when v(valid)=$&vhalf fall=14
-meas tran out13 find v(outp,outn) at=$&t13
+meas tran out13 find vdiff at=$&t13
 echo "sample 13 48000 $&out13"
 meas tran t14 when v(valid)=$&vhalf fall=15
-meas tran out14 find v(outp,outn) at=$&t14
+meas tran out14 find vdiff at=$&t14
 echo "sample 14 16000 $&out14"
 meas tran t15 when v(valid)=$&vhalf fall=16
-meas tran out15 find v(outp,outn) at=$&t15
+meas tran out15 find vdiff at=$&t15
 echo "sample 15 32000 $&out15"
 .endc
 .end

@@ -28,9 +28,10 @@ xcharge E0 0 ase_pulse electrons={charge} ton={tinject} tw=60n
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 0.2n $&tstop
-meas tran out_dark    find v(outp,outn) at=$&tdark
-meas tran out_charged find v(outp,outn) at=$&tcharged
+tran 1n $&tstop
+let vdiff = v(outp) - v(outn)
+meas tran out_dark    find vdiff at=$&tdark
+meas tran out_charged find vdiff at=$&tcharged
 let cg_uv = (out_charged - out_dark)/electrons*1e6
 print cg_uv
 .endc

@@ -34,14 +34,15 @@ xcharge6 E0 0 ase_pulse electrons=60000 ton={7*tp + tgap} tw=60n
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 0.2n $&tstop
-meas tran out0 find v(outp,outn) at=$&t0
-meas tran out1 find v(outp,outn) at=$&t1
-meas tran out2 find v(outp,outn) at=$&t2
-meas tran out3 find v(outp,outn) at=$&t3
-meas tran out4 find v(outp,outn) at=$&t4
-meas tran out5 find v(outp,outn) at=$&t5
-meas tran out6 find v(outp,outn) at=$&t6
+tran 1n $&tstop
+let vdiff = v(outp) - v(outn)
+meas tran out0 find vdiff at=$&t0
+meas tran out1 find vdiff at=$&t1
+meas tran out2 find vdiff at=$&t2
+meas tran out3 find vdiff at=$&t3
+meas tran out4 find vdiff at=$&t4
+meas tran out5 find vdiff at=$&t5
+meas tran out6 find vdiff at=$&t6
 echo "sample 0 0 $&out0"
 echo "sample 1 10000 $&out1"
 echo "sample 2 20000 $&out2"

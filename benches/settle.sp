@@ -33,9 +33,9 @@ vsel1 ssel1 0 pwl(0 {hi} {tphi1} {hi} {tphi1+tr} 0)
 vphi1 sphi1 0 pwl(0 0 {tphi1} 0 {tphi1+tr} {hi} {tphi1+phase} {hi} {tphi1+phase+tr} 0)
 vphi2 sphi2 0 pwl(0 0 {tphi2} 0 {tphi2+tr} {hi} {tphi2+phase} {hi} {tphi2+phase+tr} 0)
 vphir sphir 0 pwl(0 {hi} {tphir} {hi} {tphir+tr} 0)
-vcs0  scs0  0 pwl(0 0 {tphi1} 0 {tphi1+tr} {hi} {tphi1+phase} {hi} {tphi1+phase+tr} 0
+vcs0  scs0  0 pwl(0 {hi} {2*tick} {hi} {2*tick+tr} 0 {tphi1} 0 {tphi1+tr} {hi} {tphi1+phase} {hi} {tphi1+phase+tr} 0
 + {tphi2} 0 {tphi2+tr} {hi} {tphi2+phase} {hi} {tphi2+phase+tr} 0)
-vcs   scs   0 pwl(0 0 {tphi1} 0 {tphi1+tr} {hi} {tphi1+phase} {hi} {tphi1+phase+tr} 0)
+vcs   scs   0 pwl(0 {hi} {2*tick} {hi} {2*tick+tr} 0 {tphi1} 0 {tphi1+tr} {hi} {tphi1+phase} {hi} {tphi1+phase+tr} 0)
 vhigh shigh 0 dc {hi}
 vlow  slow  0 dc 0
 xdrst0 srst0 lv_rst0 VDDD 0 logic_drive
@@ -66,14 +66,15 @@ xcharge4 E4 0 ase_pulse electrons=60000 ton={4*tick} tw=60n
 .control
 set num_threads=1
 save v(outp) v(outn) v(xbench.xchannel.col0) v(xbench.xchannel.cold) v(xbench.xchannel.xamp.sp) v(xbench.xchannel.xamp.sn)
-tran 0.2n $&tstop
+tran 1n $&tstop
+let vdiff = v(outp) - v(outn)
 let held = v(xbench.xchannel.col0) - v(xbench.xchannel.xamp.sp) - v(xbench.xchannel.cold) + v(xbench.xchannel.xamp.sn)
 meas tran held_start find held at=$&start1
 meas tran held_early find held at=$&early1
 meas tran held_final find held at=$&final1
-meas tran out_start  find v(outp,outn) at=$&start2
-meas tran out_early  find v(outp,outn) at=$&early2
-meas tran out_final  find v(outp,outn) at=$&final2
+meas tran out_start  find vdiff at=$&start2
+meas tran out_early  find vdiff at=$&early2
+meas tran out_final  find vdiff at=$&final2
 echo "settle 1 $&held_start $&held_early $&held_final"
 echo "settle 2 $&out_start $&out_early $&out_final"
 .endc

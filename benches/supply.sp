@@ -57,12 +57,13 @@ save v(outp) v(outn)
 * ---- reference, 0 V step ------------------------------------------------------------------
 alterparam step=0
 reset
-tran 0.2n $&tstop
-meas tran ref_d0 find v(outp,outn) at=$&t0
-meas tran ref_d1 find v(outp,outn) at=$&t1
-meas tran ref_d2 find v(outp,outn) at=$&t2
-meas tran ref_d3 find v(outp,outn) at=$&t3
-meas tran ref_d4 find v(outp,outn) at=$&t4
+tran 1n $&tstop
+let vdiff = v(outp) - v(outn)
+meas tran ref_d0 find vdiff at=$&t0
+meas tran ref_d1 find vdiff at=$&t1
+meas tran ref_d2 find vdiff at=$&t2
+meas tran ref_d3 find vdiff at=$&t3
+meas tran ref_d4 find vdiff at=$&t4
 meas tran ref_p0 find v(outp) at=$&t0
 meas tran ref_p1 find v(outp) at=$&t1
 meas tran ref_p2 find v(outp) at=$&t2
@@ -83,12 +84,13 @@ destroy all
 * ---- 20 mV steps --------------------------------------------------------------------------
 alterparam step=0.02
 reset
-tran 0.2n $&tstop
-meas tran step_d0 find v(outp,outn) at=$&t0
-meas tran step_d1 find v(outp,outn) at=$&t1
-meas tran step_d2 find v(outp,outn) at=$&t2
-meas tran step_d3 find v(outp,outn) at=$&t3
-meas tran step_d4 find v(outp,outn) at=$&t4
+tran 1n $&tstop
+let vdiff = v(outp) - v(outn)
+meas tran step_d0 find vdiff at=$&t0
+meas tran step_d1 find vdiff at=$&t1
+meas tran step_d2 find vdiff at=$&t2
+meas tran step_d3 find vdiff at=$&t3
+meas tran step_d4 find vdiff at=$&t4
 meas tran step_p0 find v(outp) at=$&t0
 meas tran step_p1 find v(outp) at=$&t1
 meas tran step_p2 find v(outp) at=$&t2

@@ -3,6 +3,7 @@
 # measure.py  figures of the kreadcolumn benches from ngspice logs
 # ------------------------------------------------------------------------------------------
 """Reads the lines that a bench deck echoes into its log and prints the bench's figures.
+Every kind first checks that the operating point converged; `op` does only that.
 
 A deck writes one line per reading, for example `sample 3 40000 0.3521`
 (index, injected electrons, differential output in volts) or
@@ -54,6 +55,13 @@ def samples(text, expected):
         raise MeasureError(f"expected samples 0 to {expected - 1}, found {sorted(indices)}")
     rows.sort(key=lambda row: row[0])
     return [row[1] for row in rows], [row[2] for row in rows]
+
+
+def operating_point(text):
+    """ngspice falls back to a transient 'operating point' when Newton, gmin and source
+    stepping all fail, which can leave latches and floating nodes anywhere, so it fails here"""
+    if "Transient op started" in text or "Transient op failed" in text:
+        raise MeasureError("the operating point failed and ngspice fell back to a transient one")
 
 
 # ---- line fits ------------------------------------------------------------------------------
@@ -150,12 +158,15 @@ def log_text(argument):
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("frame", "inl", "supply", "settle"):
-        print("usage: measure.py frame|inl|supply|settle [LOG]", file=sys.stderr)
+    if len(argv) < 2 or argv[1] not in ("frame", "inl", "supply", "settle", "op"):
+        print("usage: measure.py frame|inl|supply|settle|op [LOG]", file=sys.stderr)
         return 2
     try:
         text = log_text(argv[2] if len(argv) > 2 else None)
-        if argv[1] == "frame":
+        operating_point(text)
+        if argv[1] == "op":
+            figures = {}
+        elif argv[1] == "frame":
             figures = frame_figures(*samples(text, 16))
         elif argv[1] == "inl":
             figures = inl_figures(*samples(text, 7))

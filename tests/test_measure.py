@@ -144,3 +144,19 @@ def test_settle_error_sign_and_direction():
 def test_settle_without_step_fails():
     with pytest.raises(measure.MeasureError):
         measure.settle_error_pct(0.3, 0.3, 0.3)
+
+
+# ---- operating point ------------------------------------------------------------------------
+def test_operating_point_by_gmin_stepping_passes():
+    assert run("op", CASES / "op_gmin.log").returncode == 0
+
+
+def test_transient_operating_point_fails():
+    result = run("op", CASES / "op_transient.log")
+    assert result.returncode != 0 and "transient" in result.stderr
+
+
+def test_transient_operating_point_fails_a_frame(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("Note: Transient op started\n" + frame_log(9e-6))
+    assert run("frame", path).returncode != 0

@@ -3,9 +3,10 @@
 * ------------------------------------------------------------------------------------------
 * One row read takes `period` ticks and repeats: PHI1 with every CS on, the row reset, then
 * the transfer (PHI2) of one column, as the sequencer does it. PHI1 and PHI2 last p1 and p2
-* ticks (9 and 6 in the product). The first period holds the row in reset until its reset
-* slot, so the operating point starts with a reset pixel. Row 0 stays selected and rows 1
-* to 3 stay in reset.
+* ticks (9 and 6 in the product). The first period starts as the sequencer's reset state:
+* the row in reset until its reset slot and every CS closed until PHI1 ends, so the operating
+* point has a reset pixel and a DC path to every Cs top plate. Row 0 stays selected and rows
+* 1 to 3 stay in reset.
 * Each control is a PWL source with 100 ps edges driving a kit buffer through 100 ohm.
 
 .subckt logic_drive SOURCE OUT VDDD VSS
@@ -33,20 +34,24 @@ xbuffer OUT in VDDD VSS sg13g2_buf_2
 .param a3 = {column == 3 ? vddd : 0}
 
 * ---- sources ------------------------------------------------------------------------------
-vrst0 srst0 VSS pwl(0 {hi} {trsto} {hi} {trsto+tr} 0 {tp+trst} 0 {tp+trst+tr} {hi}
+vrst0 srst0 VSS pwl(0 {hi} {trsto} {hi} {trsto+tr} 0 {tp} 0 {tp+trst} 0 {tp+trst+tr} {hi}
 + {tp+trsto} {hi} {tp+trsto+tr} 0 {2*tp} 0) r={tp}
 vhigh shigh VSS dc {hi}
 vphi1 sphi1 VSS pwl(0 0 {ton1} 0 {ton1+tr} {hi} {toff1} {hi} {toff1+tr} 0 {tp} 0) r=0
 vphi2 sphi2 VSS pwl(0 0 {ton2} 0 {ton2+tr} {hi} {toff2} {hi} {toff2+tr} 0 {tp} 0) r=0
 vphir sphir VSS pwl(0 {hi} {tb} {hi} {tb+tr} 0 {tphir} 0 {tphir+tr} {hi} {tp} {hi}) r=0
-vcs0 scs0 VSS pwl(0 0 {ton1} 0 {ton1+tr} {hi} {toff1} {hi} {toff1+tr} 0
-+ {ton2} 0 {ton2+tr} {a0} {toff2} {a0} {toff2+tr} 0 {tp} 0) r=0
-vcs1 scs1 VSS pwl(0 0 {ton1} 0 {ton1+tr} {hi} {toff1} {hi} {toff1+tr} 0
-+ {ton2} 0 {ton2+tr} {a1} {toff2} {a1} {toff2+tr} 0 {tp} 0) r=0
-vcs2 scs2 VSS pwl(0 0 {ton1} 0 {ton1+tr} {hi} {toff1} {hi} {toff1+tr} 0
-+ {ton2} 0 {ton2+tr} {a2} {toff2} {a2} {toff2+tr} 0 {tp} 0) r=0
-vcs3 scs3 VSS pwl(0 0 {ton1} 0 {ton1+tr} {hi} {toff1} {hi} {toff1+tr} 0
-+ {ton2} 0 {ton2+tr} {a3} {toff2} {a3} {toff2+tr} 0 {tp} 0) r=0
+vcs0 scs0 VSS pwl(0 {hi} {toff1} {hi} {toff1+tr} 0 {ton2} 0 {ton2+tr} {a0} {toff2} {a0}
++ {toff2+tr} 0 {tp} 0 {tp+ton1} 0 {tp+ton1+tr} {hi} {tp+toff1} {hi} {tp+toff1+tr} 0
++ {tp+ton2} 0 {tp+ton2+tr} {a0} {tp+toff2} {a0} {tp+toff2+tr} 0 {2*tp} 0) r={tp}
+vcs1 scs1 VSS pwl(0 {hi} {toff1} {hi} {toff1+tr} 0 {ton2} 0 {ton2+tr} {a1} {toff2} {a1}
++ {toff2+tr} 0 {tp} 0 {tp+ton1} 0 {tp+ton1+tr} {hi} {tp+toff1} {hi} {tp+toff1+tr} 0
++ {tp+ton2} 0 {tp+ton2+tr} {a1} {tp+toff2} {a1} {tp+toff2+tr} 0 {2*tp} 0) r={tp}
+vcs2 scs2 VSS pwl(0 {hi} {toff1} {hi} {toff1+tr} 0 {ton2} 0 {ton2+tr} {a2} {toff2} {a2}
++ {toff2+tr} 0 {tp} 0 {tp+ton1} 0 {tp+ton1+tr} {hi} {tp+toff1} {hi} {tp+toff1+tr} 0
++ {tp+ton2} 0 {tp+ton2+tr} {a2} {tp+toff2} {a2} {tp+toff2+tr} 0 {2*tp} 0) r={tp}
+vcs3 scs3 VSS pwl(0 {hi} {toff1} {hi} {toff1+tr} 0 {ton2} 0 {ton2+tr} {a3} {toff2} {a3}
++ {toff2+tr} 0 {tp} 0 {tp+ton1} 0 {tp+ton1+tr} {hi} {tp+toff1} {hi} {tp+toff1+tr} 0
++ {tp+ton2} 0 {tp+ton2+tr} {a3} {tp+toff2} {a3} {tp+toff2+tr} 0 {2*tp} 0) r={tp}
 
 * ---- buffers ------------------------------------------------------------------------------
 xdrst0 srst0 lv_rst0 VDDD VSS logic_drive

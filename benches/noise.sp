@@ -1,0 +1,134 @@
+* kreadcolumn read noise estimate at 70 C, .noise of the chain plus analytic kT/C
+* ------------------------------------------------------------------------------------------
+* ngspice has no periodic noise analysis, so the clocked channel is held in two static
+* states and its noise integrated in each. PHI1: row 0 selected, PHIR and every CS on; the
+* noise held on the twin Cs of column 0 is referred to the output with Cs/Cf = 2. PHI2: PHIR
+* open, CS0 on; the output noise is integrated from 100 kHz. Noiseless 1 Tohm resistors hold
+* the two pixel nodes at VRST and the open top plates at the summing nodes, and noiseless
+* 1 Gohm resistors across each Cf give the PHI2 state a DC point; the band starts well above
+* every pole they make. A 100 kHz AC current into pixel
+* 0,0 gives the conversion gain and the node capacitance that refer the output to electrons.
+* The analytic part is four pixel reset kT/C terms, kT/C of Cs and of Cf (PHIR), both sides.
+* Switch noise on Cs is in the PHI1 integral too, so the sum counts it twice; the estimate
+* is high by that much. Two side circuits check that an rppd resistor and an on tgate give
+* kT/C when their noise is integrated on a capacitor.
+
+.include include/bench_channel.spice
+.include include/controls.spice
+
+.param phir_on = 1
+.param cs_on   = 1
+.param phi2_on = 0
+.param hi      = {vddd}
+
+vdda VDDA 0 {vdd}
+vddd VDDD 0 {vddd}
+
+* ---- static controls ----------------------------------------------------------------------
+vhigh shigh 0 dc {hi}
+vlow  slow  0 dc 0
+vphir sphir 0 dc {hi*phir_on}
+vcs   scs   0 dc {hi*cs_on}
+vcs0  scs0  0 dc {hi*max(cs_on, phi2_on)}
+vphi2 sphi2 0 dc {hi*phi2_on}
+xdrst0 slow  lv_rst0 VDDD 0 logic_drive
+xdrst1 shigh lv_rst1 VDDD 0 logic_drive
+xdrst2 shigh lv_rst2 VDDD 0 logic_drive
+xdrst3 shigh lv_rst3 VDDD 0 logic_drive
+xdsel0 shigh lv_sel0 VDDD 0 logic_drive
+xdsel1 slow  lv_sel1 VDDD 0 logic_drive
+xdsel2 slow  lv_sel2 VDDD 0 logic_drive
+xdsel3 slow  lv_sel3 VDDD 0 logic_drive
+xdcs0  scs0  lv_cs0  VDDD 0 logic_drive
+xdcs1  scs   lv_cs1  VDDD 0 logic_drive
+xdcs2  scs   lv_cs2  VDDD 0 logic_drive
+xdcs3  scs   lv_cs3  VDDD 0 logic_drive
+xdphi1 scs   lv_phi1 VDDD 0 logic_drive
+xdphi2 sphi2 lv_phi2 VDDD 0 logic_drive
+xdphir sphir lv_phir VDDD 0 logic_drive
+
+* ---- channel ------------------------------------------------------------------------------
+xbench E0 E4 OUTP OUTN lv_rst0 lv_rst1 lv_rst2 lv_rst3 lv_sel0 lv_sel1 lv_sel2 lv_sel3
++ lv_cs0 lv_cs1 lv_cs2 lv_cs3 lv_phi1 lv_phi2 lv_phir VDDA VDDD 0 bench_channel
+iprobe 0 E0 dc 0 ac 1n
+
+* ---- DC holders, noiseless ----------------------------------------------------------------
+rholdp E0 xbench.xchannel.vrst 1e12 noisy=0
+rholdd xbench.ed0 xbench.xchannel.vrst 1e12 noisy=0
+rcfp xbench.xchannel.xamp.sp OUTN 1e9 noisy=0
+rcfn xbench.xchannel.xamp.sn OUTP 1e9 noisy=0
+rtp1 xbench.xchannel.xamp.tp1 xbench.xchannel.xamp.sp 1e12 noisy=0
+rtp2 xbench.xchannel.xamp.tp2 xbench.xchannel.xamp.sp 1e12 noisy=0
+rtp3 xbench.xchannel.xamp.tp3 xbench.xchannel.xamp.sp 1e12 noisy=0
+rtn1 xbench.xchannel.xamp.tn1 xbench.xchannel.xamp.sn 1e12 noisy=0
+rtn2 xbench.xchannel.xamp.tn2 xbench.xchannel.xamp.sn 1e12 noisy=0
+rtn3 xbench.xchannel.xamp.tn3 xbench.xchannel.xamp.sn 1e12 noisy=0
+
+* ---- charge held on the twin Cs of column 0 -----------------------------------------------
+eheld held 0 vol='v(xbench.xchannel.xamp.tp0) - v(xbench.xchannel.col0) - v(xbench.xchannel.xamp.tn0) + v(xbench.xchannel.cold)'
+
+* ---- side checks of the kit's noise models ------------------------------------------------
+vcheck scheck 0 dc 1.2
+xrcheck scheck rnode 0 rppd w=0.5u l=20u
+xccheck rnode 0 cap_cmim w=8.1u l=8.1u
+xtcheck scheck tnode VDDA 0 VDDA 0 tgate
+xctcheck tnode 0 cap_cmim w=8.1u l=8.1u
+
+* The simulator's temperature, read back as a voltage for the kT terms
+btemperature temperature 0 v=temper
+.csparam qe=1.602177e-19 boltzmann=1.380649e-23 unit_f={cap_carea*8.1*8.1 + 40e-18*4*8.1}
+
+.control
+set num_threads=1
+op
+let kt_now = boltzmann*(v(temperature) + 273.15)
+set kt = "$&kt_now"
+
+* ---- PHI1 state and the side checks -------------------------------------------------------
+noise v(held) iprobe dec 20 1e5 1e10
+set held_rms = "$&onoise_total"
+noise v(rnode) vcheck dec 20 1e3 1e11
+set rppd_rms = "$&onoise_total"
+noise v(tnode) vcheck dec 20 1e3 1e11
+set tgate_rms = "$&onoise_total"
+
+* ---- PHI2 state ---------------------------------------------------------------------------
+alterparam phir_on=0
+alterparam cs_on=0
+alterparam phi2_on=1
+reset
+noise v(outp,outn) iprobe dec 20 1e5 1e10
+set phi2_rms = "$&onoise_total"
+ac lin 1 1e5 1e5
+let omega = 2*pi*1e5
+let node_f = 1e-9/(omega*mag(v(e0)))
+let cg_v = mag(v(outp,outn))*omega*qe/1e-9
+
+* ---- sum ----------------------------------------------------------------------------------
+let pixel_e2 = 4*$kt*node_f/qe^2
+let caps_v2 = 2*$kt*(2*unit_f)/unit_f^2 + 2*$kt/unit_f
+let chain_e2 = ((2*$held_rms)^2 + $phi2_rms^2)/cg_v^2
+let noise_e = sqrt(pixel_e2 + caps_v2/cg_v^2 + chain_e2)
+let pixel_ktc_e = sqrt(pixel_e2)
+let chain_e = sqrt(chain_e2)
+let node_ff = node_f*1e15
+let noise_cg_uv = cg_v*1e6
+let rppd_ktc_ratio = $rppd_rms^2/($kt/unit_f)
+let tgate_ktc_ratio = $tgate_rms^2/($kt/unit_f)
+print noise_e
+print pixel_ktc_e
+print chain_e
+print node_ff
+print noise_cg_uv
+print rppd_ktc_ratio
+print tgate_ktc_ratio
+if rppd_ktc_ratio < 0.8
+  echo "rppd gives too little noise: the estimate cannot rely on it"
+  quit 1
+end
+if tgate_ktc_ratio < 0.8
+  echo "an on tgate gives too little noise: the estimate cannot rely on it"
+  quit 1
+end
+.endc
+.end

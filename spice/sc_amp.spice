@@ -1,0 +1,64 @@
+* ------------------------------------------------------------------------------------------
+* sc_amp.spice  fully differential switched-capacitor amplifier
+* ------------------------------------------------------------------------------------------
+* Every capacitor is a 100 fF cap_cmim unit with its top plate (PLUS) on the floating side:
+* the switch side of each Cs and the summing node of each Cf. Bottom plates sit on the
+* driven column and output nodes, where their larger parasitic does no harm.
+
+.subckt sc_amp COL0 COL1 COL2 COL3 COLD OUTP OUTN CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3
++ PHIR PHIRB PHI1 PHI1B PHI2 PHI2B VCM VBP VBPC VBN VBNC VBCM VDDA VSS
+* PHI1 and PHI1B are not used inside, because PHIR with every CS closed is the sampling phase.
+
+* ---- sampling capacitors, two units each ----------------------------------------------
+xcsp0_0 TP0 COL0 cap_cmim w=8.1u l=8.1u
+xcsp0_1 TP0 COL0 cap_cmim w=8.1u l=8.1u
+xcsn0_0 TN0 COLD cap_cmim w=8.1u l=8.1u
+xcsn0_1 TN0 COLD cap_cmim w=8.1u l=8.1u
+xcsp1_0 TP1 COL1 cap_cmim w=8.1u l=8.1u
+xcsp1_1 TP1 COL1 cap_cmim w=8.1u l=8.1u
+xcsn1_0 TN1 COLD cap_cmim w=8.1u l=8.1u
+xcsn1_1 TN1 COLD cap_cmim w=8.1u l=8.1u
+xcsp2_0 TP2 COL2 cap_cmim w=8.1u l=8.1u
+xcsp2_1 TP2 COL2 cap_cmim w=8.1u l=8.1u
+xcsn2_0 TN2 COLD cap_cmim w=8.1u l=8.1u
+xcsn2_1 TN2 COLD cap_cmim w=8.1u l=8.1u
+xcsp3_0 TP3 COL3 cap_cmim w=8.1u l=8.1u
+xcsp3_1 TP3 COL3 cap_cmim w=8.1u l=8.1u
+xcsn3_0 TN3 COLD cap_cmim w=8.1u l=8.1u
+xcsn3_1 TN3 COLD cap_cmim w=8.1u l=8.1u
+
+* ---- column switches, one pair per CS line ---------------------------------------------
+xswp0 TP0 SP CS0 CSB0 VDDA VSS tgate
+xswn0 TN0 SN CS0 CSB0 VDDA VSS tgate
+xswp1 TP1 SP CS1 CSB1 VDDA VSS tgate
+xswn1 TN1 SN CS1 CSB1 VDDA VSS tgate
+xswp2 TP2 SP CS2 CSB2 VDDA VSS tgate
+xswn2 TN2 SN CS2 CSB2 VDDA VSS tgate
+xswp3 TP3 SP CS3 CSB3 VDDA VSS tgate
+xswn3 TN3 SN CS3 CSB3 VDDA VSS tgate
+
+* ---- feedback and its reset --------------------------------------------------------------
+xcfp SP OUTN cap_cmim w=8.1u l=8.1u
+xcfn SN OUTP cap_cmim w=8.1u l=8.1u
+xrsp SP OUTN PHIR PHIRB VDDA VSS tgate
+xrsn SN OUTP PHIR PHIRB VDDA VSS tgate
+
+* ---- amplifier and common-mode feedback ---------------------------------------------------
+xota SP SN OUTP OUTN CMC VBP VBPC VBN VBNC VDDA VSS ota
+xcmfb OUTP OUTN VCM VBCM CMC PHIR PHIRB PHI2 PHI2B VDDA VSS sc_cmfb
+
+* ---- estimated wire loads -----------------------------------------------------------------
+xwsp SP VSS cparasitic c=20f
+xwsn SN VSS cparasitic c=20f
+xwtp0 TP0 VSS cparasitic c=5f
+xwtn0 TN0 VSS cparasitic c=5f
+xwtp1 TP1 VSS cparasitic c=5f
+xwtn1 TN1 VSS cparasitic c=5f
+xwtp2 TP2 VSS cparasitic c=5f
+xwtn2 TN2 VSS cparasitic c=5f
+xwtp3 TP3 VSS cparasitic c=5f
+xwtn3 TN3 VSS cparasitic c=5f
+xwop OUTP VSS cparasitic c=30f
+xwon OUTN VSS cparasitic c=30f
+xwcmc CMC VSS cparasitic c=5f
+.ends sc_amp
