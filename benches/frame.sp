@@ -73,7 +73,7 @@ xdark3 ED3 0 ase
 .control
 set num_threads=1
 save v(outp) v(outn) v(valid) v(frame) i(vdda) i(vddd)
-tran 1n $&tstop
+tran 1n $&tstop 0 3n
 let vdiff = v(outp) - v(outn)
 
 * ---- power over READ ----------------------------------------------------------------------

@@ -3,10 +3,10 @@
 * ngspice has no periodic noise analysis, so the clocked channel is held in two static
 * states and its noise integrated in each. PHI1: row 0 selected, PHIR and every CS on; the
 * noise held on the twin Cs of column 0 is referred to the output with Cs/Cf = 2. PHI2: PHIR
-* open, CS0 on; the output noise is integrated from 100 kHz. Noiseless 1 Tohm resistors hold
-* the two pixel nodes at VRST and the open top plates at the summing nodes, and noiseless
-* 1 Gohm resistors across each Cf give the PHI2 state a DC point; the band starts well above
-* every pole they make. A 100 kHz AC current into pixel
+* open, CS0 on; the output noise is integrated from 100 kHz. Noiseless resistors give every
+* floating node a DC point: 1 Gohm from the two pixel nodes to VRST (1 mV drop at the 1 pA
+* dark current), 1 Tohm from the open top plates to the summing nodes, 1 Gohm across each
+* Cf. The band starts well above every pole they make. A 100 kHz AC current into pixel
 * 0,0 gives the conversion gain and the node capacitance that refer the output to electrons.
 * The analytic part is four pixel reset kT/C terms, kT/C of Cs and of Cf (PHIR), both sides.
 * Switch noise on Cs is in the PHI1 integral too, so the sum counts it twice; the estimate
@@ -16,10 +16,7 @@
 .include include/bench_channel.spice
 .include include/controls.spice
 
-.param phir_on = 1
-.param cs_on   = 1
-.param phi2_on = 0
-.param hi      = {vddd}
+.param hi = {vddd}
 
 vdda VDDA 0 {vdd}
 vddd VDDD 0 {vddd}
@@ -27,10 +24,10 @@ vddd VDDD 0 {vddd}
 * ---- static controls ----------------------------------------------------------------------
 vhigh shigh 0 dc {hi}
 vlow  slow  0 dc 0
-vphir sphir 0 dc {hi*phir_on}
-vcs   scs   0 dc {hi*cs_on}
-vcs0  scs0  0 dc {hi*max(cs_on, phi2_on)}
-vphi2 sphi2 0 dc {hi*phi2_on}
+vphir sphir 0 dc {hi}
+vcs   scs   0 dc {hi}
+vcs0  scs0  0 dc {hi}
+vphi2 sphi2 0 dc 0
 xdrst0 slow  lv_rst0 VDDD 0 logic_drive
 xdrst1 shigh lv_rst1 VDDD 0 logic_drive
 xdrst2 shigh lv_rst2 VDDD 0 logic_drive
@@ -53,8 +50,8 @@ xbench E0 E4 OUTP OUTN lv_rst0 lv_rst1 lv_rst2 lv_rst3 lv_sel0 lv_sel1 lv_sel2 l
 iprobe 0 E0 dc 0 ac 1n
 
 * ---- DC holders, noiseless ----------------------------------------------------------------
-rholdp E0 xbench.xchannel.vrst 1e12 noisy=0
-rholdd xbench.ed0 xbench.xchannel.vrst 1e12 noisy=0
+rholdp E0 xbench.xchannel.vrst 1e9 noisy=0
+rholdd xbench.ed0 xbench.xchannel.vrst 1e9 noisy=0
 rcfp xbench.xchannel.xamp.sp OUTN 1e9 noisy=0
 rcfn xbench.xchannel.xamp.sn OUTP 1e9 noisy=0
 rtp1 xbench.xchannel.xamp.tp1 xbench.xchannel.xamp.sp 1e12 noisy=0
@@ -64,11 +61,16 @@ rtn1 xbench.xchannel.xamp.tn1 xbench.xchannel.xamp.sn 1e12 noisy=0
 rtn2 xbench.xchannel.xamp.tn2 xbench.xchannel.xamp.sn 1e12 noisy=0
 rtn3 xbench.xchannel.xamp.tn3 xbench.xchannel.xamp.sn 1e12 noisy=0
 
+* CMC floats outside PHIR, where the CMFB holds it by charge, so the PHI2 state holds it at
+* the value that the PHI1 state's operating point gives it. Open until then.
+vcmchold cmchold 0 dc 0
+rcmchold cmchold xbench.xchannel.xamp.cmc 1e15 noisy=0
+
 * ---- charge held on the twin Cs of column 0 -----------------------------------------------
 eheld held 0 vol='v(xbench.xchannel.xamp.tp0) - v(xbench.xchannel.col0) - v(xbench.xchannel.xamp.tn0) + v(xbench.xchannel.cold)'
 
 * ---- side checks of the kit's noise models ------------------------------------------------
-vcheck scheck 0 dc 1.2
+vcheck scheck 0 dc 1.2 ac 1
 xrcheck scheck rnode 0 rppd w=0.5u l=20u
 xccheck rnode 0 cap_cmim w=8.1u l=8.1u
 xtcheck scheck tnode VDDA 0 VDDA 0 tgate
@@ -76,13 +78,15 @@ xctcheck tnode 0 cap_cmim w=8.1u l=8.1u
 
 * The simulator's temperature, read back as a voltage for the kT terms
 btemperature temperature 0 v=temper
-.csparam qe=1.602177e-19 boltzmann=1.380649e-23 unit_f={cap_carea*8.1*8.1 + 40e-18*4*8.1}
+.csparam logic={vddd} qe=1.602177e-19 boltzmann=1.380649e-23 unit_f={cap_carea*8.1*8.1 + 40e-18*4*8.1}
 
 .control
 set num_threads=1
 op
 let kt_now = boltzmann*(v(temperature) + 273.15)
 set kt = "$&kt_now"
+let cmc_now = v(xbench.xchannel.xamp.cmc)
+set cmc_dc = "$&cmc_now"
 
 * ---- PHI1 state and the side checks -------------------------------------------------------
 noise v(held) iprobe dec 20 1e5 1e10
@@ -93,10 +97,12 @@ noise v(tnode) vcheck dec 20 1e3 1e11
 set tgate_rms = "$&onoise_total"
 
 * ---- PHI2 state ---------------------------------------------------------------------------
-alterparam phir_on=0
-alterparam cs_on=0
-alterparam phi2_on=1
-reset
+* alter keeps the PHI1 solution as the starting point of the next operating point
+alter vcmchold dc=$cmc_dc
+alter rcmchold r=1e9
+alter vphir dc=0
+alter vcs dc=0
+alter vphi2 dc=$&logic
 noise v(outp,outn) iprobe dec 20 1e5 1e10
 set phi2_rms = "$&onoise_total"
 ac lin 1 1e5 1e5

@@ -10,9 +10,11 @@ pixel.sch  3T a-Se pixel with over-range clamp
 T {PMOS hard reset to VRST,
 minimum size for a small drain
 and a small reset kick} -40 80 0 0 0.25 0.25 {}
-T {follower, L=1u for 1/f noise
-and matching, adds about 2 fF
-to the node} 360 80 0 0 0.25 0.25 {}
+T {follower 4/0.5: the dark column
+carries four Cs, and PHI1 settled
+to 0.24 % at 80 ns with 2/1. Same
+gate area, so 1/f noise, matching
+and the 2 fF on the node stay} 360 80 0 0 0.25 0.25 {}
 T {select, 2 V overdrive
 at 12 uA} 760 80 0 0 0.25 0.25 {}
 T {over-range clamp driven from its source:
@@ -28,7 +30,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VRST}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RSTB}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=E}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MSF w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MSF w=4u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=VDDA}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=E}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=SOURCE}
