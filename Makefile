@@ -31,8 +31,7 @@ signoff: build
 
 test: unit signoff
 
-overrange: build
-	signoff sim $(CONFIG) overrange --corner tt
+overrange: overrange-run
 
 # ---- later stages ----------------------------------------------------------------------------
 corners layout model datasheet sweep-ripple:

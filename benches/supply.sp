@@ -1,12 +1,13 @@
 * kreadcolumn supply step, one 20 mV VDDA edge between the two samples of a pixel
 * ------------------------------------------------------------------------------------------
-* Read 0 warms the loops up. Reads 1 to 4 each get exactly one 20 mV rise of VDDA between
-* PHI1 and the end of the judged transfer, at one placement each: during the row reset,
-* 5 ns before PHI2 ends, mid-PHI2, and after PHIR opens just before PHI2. VDDA falls back
-* after each transfer and settles for 21 ticks before the next PHI1. Read 5 has no edge near
-* it and is the null case. The same source runs at 0 V step for the reference, in the same
-* process, and the figure is the worst difference of the judged output between the runs.
-* Several edges per read would superpose and could cancel, so each read has one.
+* Read 0 warms the loops up. Read 1 comes before any edge, so the two runs must agree there
+* to numerical noise: it is the null case. Reads 2 to 5 each get exactly one 20 mV rise of
+* VDDA between PHI1 and the end of the judged transfer, at one placement each: during the
+* row reset, 5 ns before PHI2 ends, mid-PHI2, and after PHIR opens just before PHI2. VDDA
+* falls back after each transfer and settles for 21 ticks before the next PHI1. The same
+* source runs at 0 V step for the reference, in the same process, and the figure is the
+* worst difference of the judged output between the runs. Several edges per read would
+* superpose and could cancel, so each read has one.
 
 .include include/bench_channel.spice
 .include include/controls.spice
@@ -20,17 +21,17 @@
 .param step    = 0
 
 * ---- placements ---------------------------------------------------------------------------
-.param place1 = {1*tp + 12.5*tick}
-.param place2 = {2*tp + tsample - 5n}
-.param place3 = {3*tp + 22*tick}
-.param place4 = {4*tp + 18.5*tick}
+.param place1 = {2*tp + 12.5*tick}
+.param place2 = {3*tp + tsample - 5n}
+.param place3 = {4*tp + 22*tick}
+.param place4 = {5*tp + 18.5*tick}
 
 * ---- supplies -----------------------------------------------------------------------------
 vsource VSOURCE 0 pwl(0 {vdd}
-+ {place1} {vdd} {place1+tedge} {vdd+step} {1*tp+tback} {vdd+step} {1*tp+tback+tedge} {vdd}
-+ {place2} {vdd} {place2+tedge} {vdd+step} {2*tp+tback} {vdd+step} {2*tp+tback+tedge} {vdd}
-+ {place3} {vdd} {place3+tedge} {vdd+step} {3*tp+tback} {vdd+step} {3*tp+tback+tedge} {vdd}
-+ {place4} {vdd} {place4+tedge} {vdd+step} {4*tp+tback} {vdd+step} {4*tp+tback+tedge} {vdd})
++ {place1} {vdd} {place1+tedge} {vdd+step} {2*tp+tback} {vdd+step} {2*tp+tback+tedge} {vdd}
++ {place2} {vdd} {place2+tedge} {vdd+step} {3*tp+tback} {vdd+step} {3*tp+tback+tedge} {vdd}
++ {place3} {vdd} {place3+tedge} {vdd+step} {4*tp+tback} {vdd+step} {4*tp+tback+tedge} {vdd}
++ {place4} {vdd} {place4+tedge} {vdd+step} {5*tp+tback} {vdd+step} {5*tp+tback+tedge} {vdd})
 rsource VSOURCE VDDA 1
 vddd VDDD 0 {vddd}
 
@@ -46,8 +47,8 @@ xcharge2 E0 0 ase_pulse electrons=30000 ton={2*tp + 36*tick} tw=60n
 xcharge3 E0 0 ase_pulse electrons=30000 ton={3*tp + 36*tick} tw=60n
 xcharge4 E0 0 ase_pulse electrons=30000 ton={4*tp + 36*tick} tw=60n
 
-.csparam tstop={6*tp} t0={1*tp + tsample} t1={2*tp + tsample} t2={3*tp + tsample}
-.csparam t3={4*tp + tsample} t4={5*tp + tsample}
+.csparam tstop={6*tp} t0={2*tp + tsample} t1={3*tp + tsample} t2={4*tp + tsample}
+.csparam t3={5*tp + tsample} t4={1*tp + tsample}
 
 .control
 set num_threads=1

@@ -35,3 +35,84 @@ charge kick. They were cut to 1.2/0.45 um, which gives 0.9 to 1.1 ns at slow_col
 **1.6 First VBNC stand-in out of contract.** A 0.5/1 diode put the sink's mirror drain at
 0.33 V. The bias must keep the mirror drain at or above about 0.2 V at slow_cold, because the
 mirror loses about 5 % more current at 0.165 V.
+
+## 2. Amplifier, CMFB and bias
+
+**2.1 Unit current twice its target.** The first constant-gm core gave IU = 19.5 uA because its
+rppd was too short. RB was raised to 53 um (w = 1 um), for IU = 10.2 uA at tt.
+
+**2.2 OTA DC gain of 44.6 dB.** A cascode biased at the VBNC density held the fold node at
+0.21 V and put the VBN sinks in triode. The fold now carries wide CMC sinks (136/1 um), a
+2 IU VBN floor sink and a 112/2 um cascode in weak inversion. A0 is 71.0, 70.6 and 71.6 dB
+at tt, slow_cold and fast_hot (plain ngspice runs of the OTA with ideal supplies of its bias
+lines).
+
+**2.3 Output common mode 0.19 V above VCM.** The CMFB error amplifier had a diode load and
+too little gain. It now has a mirror load and 1/4 um inputs, which give high gain at low gm,
+so the sense capacitors still set the loop dynamics.
+
+**2.4 A 90 mV common-mode jump when PHIR opened.** A full-size switch injected its channel
+charge onto CMC. A 0.6/0.45 um NMOS cut the jump to 10 mV.
+
+**2.5 PHI2 time constant of 9.5 to 9.8 ns at slow_cold.** The 165 fF input capacitance of
+the first pair cut the feedback factor to about 0.18. The input length went to 0.4 um with
+a 26 IU tail, for 6.78 ns at slow_cold (stab bench, loop crossover 23.5 MHz).
+
+**2.6 Loop-gain bench settled in the wrong state.** With floating top plates its operating
+point fell back to ngspice's transient one, in which the loop-break inductors are open, and
+the outputs sat at 2.6 V. Inductors from the unused top plates to the summing nodes fixed
+it. 1 GH inductors still shifted the 100 Hz reference phase by 5 degrees, so they are 1 TH
+and the sweep starts at 1 kHz.
+
+**2.7 OTA current over its budget at fast_hot.** The OTA draws 398 uA at tt, 317 uA at
+slow_cold and 517 uA at fast_hot, because the constant-gm current rises 29 % there. A tail
+15 % smaller keeps 450 uA at every corner but puts the slow_cold time constant over 7.5 ns.
+The budget is held at tt, where the power row is judged, and this is an open item.
+
+## 3. Sequencer
+
+**3.1 Non-overlap at the start of READ.** Ending EXPOSE on the edge that samples expose low
+let PHI2 fall and row 0's PHIR rise on the same edge. That EXPOSE tick is now a non-overlap
+tick and READ starts one tick later.
+
+**3.2 Set flops built from reset flops and inverters.** The kit has no flop with an
+asynchronous set, and Yosys inverted D and Q around a reset flop. A techmap now maps such
+flops onto sg13g2_dfrbp_1 read at Q_N, and a plain techmap pass after it removes the inverters
+that the map file left.
+
+**3.3 Width slip.** A compare of a 2-bit row with an integer loop index was 32 bits wide, so
+sel[3] never cleared. The index is cast to 2 bits.
+
+**3.4 Transistor-level cost.** The synthesised sequencer is 112 kit cells and 1,406
+transistors. A gate-level ngspice run at tt cost about 570 CPU s per simulated microsecond at
+reltol 1e-4 with the time step capped at 1 ns, against about 40 s for the analog channel
+alone. The frame bench caps the step at 3 ns to bring this down; its run time is recorded
+in the README.
+
+## 4. Channel and benches
+
+**4.1 Operating point of the channel failed.** In the planned reset state every CS is open,
+so the sixteen Cs top plates touch only capacitors and open switches. Newton, gmin and source
+stepping all failed, and ngspice fell back to its transient operating point, which the plan
+forbids (a plain ngspice run of the frame deck with `op`). The sequencer now closes every CS
+while rst_n is low, so each top plate has a DC path to a summing node held by the OTA in
+unity feedback; the first FLUSH edge opens them. The short benches start in the same state.
+Every bench now fails when ngspice reports a transient operating point (scripts/measure.py).
+
+**4.2 PHI1 missed 0.1 % in 80 ns.** The settle bench read 0.13 % (0 C) and 0.24 % (70 C)
+at tt. A scratch copy of the run printed each node's error at 80 ns: column 0 was within
+10 uV, but the dark column, which carries the four twin Cs, was 0.40 mV away and pulled SN
+with it. The pixel follower went from 2/1 um to 4/0.5 um (same gate area, so the node
+capacitance, 1/f noise and matching stay), and the same copy then read 10 uV, 0.005 %.
+
+**4.3 Supply null case above 0.03 mV.** With the null read after the four stepped reads, the
+last restore of VDDA had not settled through the ladder's decoupling (about 90 ns) and the
+null read gave 0.034 to 0.045 mV at tt with mismatch. The null read now comes first, before
+any edge, where it measures the numerical agreement of the two runs alone.
+
+**4.4 Noise bench operating points.** The PHI2 state has no DC point: CMC is held by charge
+outside PHIR, and the summing nodes only by Cf. Noiseless resistors hold the pixel nodes (1
+Gohm, since 1 Tohm dropped 1 V at the 1 pA dark current), the open top plates and each Cf,
+and CMC is held at the value that the PHI1 state's operating point gives it. The PHI2 state
+is reached with alter rather than a reset, so its operating point starts from the PHI1
+solution.
