@@ -5,7 +5,7 @@
 SHELL       := /bin/bash
 export PDK  := ihp-sg13g2
 PYTHON      ?= python3
-CONFIGS     := $(wildcard signoff/*.toml)
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG      := signoff/kreadcolumn.toml
 
 CELLS       := $(basename $(notdir $(wildcard xschem/*.sch)))
