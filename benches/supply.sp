@@ -1,7 +1,7 @@
 * kreadcolumn supply step, one 20 mV VDDA edge between the two samples of a pixel
 * ------------------------------------------------------------------------------------------
-* Read 0 warms the loops up. Read 1 comes before any edge, so the two runs must agree there
-* to numerical noise: it is the null case. Reads 2 to 5 each get exactly one 20 mV rise of
+* Read 0 comes before any edge, so the two runs must agree there to numerical noise: it is
+* the null case. Reads 1 to 4 each get exactly one 20 mV rise of
 * VDDA between PHI1 and the end of the judged transfer, at one placement each: during the
 * row reset, 5 ns before PHI2 ends, mid-PHI2, and after PHIR opens just before PHI2. VDDA
 * falls back after each transfer and settles for 21 ticks before the next PHI1. The same
@@ -21,17 +21,17 @@
 .param step    = 0
 
 * ---- placements ---------------------------------------------------------------------------
-.param place1 = {2*tp + 12.5*tick}
-.param place2 = {3*tp + tsample - 5n}
-.param place3 = {4*tp + 22*tick}
-.param place4 = {5*tp + 18.5*tick}
+.param place1 = {1*tp + 12.5*tick}
+.param place2 = {2*tp + tsample - 5n}
+.param place3 = {3*tp + 22*tick}
+.param place4 = {4*tp + 18.5*tick}
 
 * ---- supplies -----------------------------------------------------------------------------
 vsource VSOURCE 0 pwl(0 {vdd}
-+ {place1} {vdd} {place1+tedge} {vdd+step} {2*tp+tback} {vdd+step} {2*tp+tback+tedge} {vdd}
-+ {place2} {vdd} {place2+tedge} {vdd+step} {3*tp+tback} {vdd+step} {3*tp+tback+tedge} {vdd}
-+ {place3} {vdd} {place3+tedge} {vdd+step} {4*tp+tback} {vdd+step} {4*tp+tback+tedge} {vdd}
-+ {place4} {vdd} {place4+tedge} {vdd+step} {5*tp+tback} {vdd+step} {5*tp+tback+tedge} {vdd})
++ {place1} {vdd} {place1+tedge} {vdd+step} {1*tp+tback} {vdd+step} {1*tp+tback+tedge} {vdd}
++ {place2} {vdd} {place2+tedge} {vdd+step} {2*tp+tback} {vdd+step} {2*tp+tback+tedge} {vdd}
++ {place3} {vdd} {place3+tedge} {vdd+step} {3*tp+tback} {vdd+step} {3*tp+tback+tedge} {vdd}
++ {place4} {vdd} {place4+tedge} {vdd+step} {4*tp+tback} {vdd+step} {4*tp+tback+tedge} {vdd})
 rsource VSOURCE VDDA 1
 vddd VDDD 0 {vddd}
 
@@ -40,15 +40,14 @@ xcontrols lv_rst0 lv_rst1 lv_rst2 lv_rst3 lv_sel0 lv_sel1 lv_sel2 lv_sel3
 xbench E0 E4 OUTP OUTN lv_rst0 lv_rst1 lv_rst2 lv_rst3 lv_sel0 lv_sel1 lv_sel2 lv_sel3
 + lv_cs0 lv_cs1 lv_cs2 lv_cs3 lv_phi1 lv_phi2 lv_phir VDDA VDDD 0 bench_channel
 
-* Pixel 0,0 holds 30,000 e- at every read.
+* Pixel 0,0 holds 30,000 e- at every read after the first.
 xcharge0 E0 0 ase_pulse electrons=30000 ton={0*tp + 36*tick} tw=60n
 xcharge1 E0 0 ase_pulse electrons=30000 ton={1*tp + 36*tick} tw=60n
 xcharge2 E0 0 ase_pulse electrons=30000 ton={2*tp + 36*tick} tw=60n
 xcharge3 E0 0 ase_pulse electrons=30000 ton={3*tp + 36*tick} tw=60n
-xcharge4 E0 0 ase_pulse electrons=30000 ton={4*tp + 36*tick} tw=60n
 
-.csparam tstop={6*tp} t0={2*tp + tsample} t1={3*tp + tsample} t2={4*tp + tsample}
-.csparam t3={5*tp + tsample} t4={1*tp + tsample}
+.csparam tstop={5*tp} t0={1*tp + tsample} t1={2*tp + tsample} t2={3*tp + tsample}
+.csparam t3={4*tp + tsample} t4={0*tp + tsample}
 
 .control
 set num_threads=1
@@ -58,7 +57,7 @@ save v(outp) v(outn)
 * ---- reference, 0 V step ------------------------------------------------------------------
 alterparam step=0
 reset
-tran 1n $&tstop
+tran 1n $&tstop 0 3n
 let vdiff = v(outp) - v(outn)
 meas tran ref_d0 find vdiff at=$&t0
 meas tran ref_d1 find vdiff at=$&t1
@@ -85,7 +84,7 @@ destroy all
 * ---- 20 mV steps --------------------------------------------------------------------------
 alterparam step=0.02
 reset
-tran 1n $&tstop
+tran 1n $&tstop 0 3n
 let vdiff = v(outp) - v(outn)
 meas tran step_d0 find vdiff at=$&t0
 meas tran step_d1 find vdiff at=$&t1

@@ -116,3 +116,27 @@ Gohm, since 1 Tohm dropped 1 V at the 1 pA dark current), the open top plates an
 and CMC is held at the value that the PHI1 state's operating point gives it. The PHI2 state
 is reached with alter rather than a reset, so its operating point starts from the PHI1
 solution.
+
+## 5. Recorded runs outside the locked rows
+
+**5.1 Over-range (make overrange, schematic, tt).** Row 0 is read five times with the
+product's row schedule. Read 1 is the reference (30 ke- on pixel 0,0 and 10 ke- on its
+neighbour in column 1), reads 2 and 3 put 200 ke- and 2 Me- on pixel 0,0, and read 4
+repeats the reference. The table below gives the errors against read 1 as a share of full
+scale (twice the 30 ke- output). The run was made at tt only; the other corners are not run
+yet.
+
+| Reading                        | Error, % FS |
+|--------------------------------|-------------|
+| neighbour after 200 ke-        | 0.048       |
+| neighbour after 2 Me-          | 0.035       |
+| pixel 0,0 in the next read     | 0.004       |
+| neighbour in the next read     | 0.009       |
+
+The pixel node fell to 1.21 V and column 0 to 0.38 V with 2 Me-, so the clamp holds the
+node about 0.2 V below the 1.4 V the plan aimed at (item 1.2).
+
+**5.2 Level shifter crossing (make shifter-crossing, schematic).** At VDDD 1.08 V, VDDA
+3.6 V, hv and lv sf devices and 0 C, OUT rises in 0.56 ns and falls in 0.70 ns, and OUTB
+rises in 0.61 ns and falls in 0.65 ns, against the 5 ns budget. The shifter draws 3 pA from
+VDDA with its input high or low.
