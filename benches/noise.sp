@@ -2,12 +2,15 @@
 * ------------------------------------------------------------------------------------------
 * ngspice has no periodic noise analysis, so the clocked channel is held in two static
 * states and its noise integrated in each. PHI1: row 0 selected, PHIR and every CS on; the
-* noise held on the twin Cs of column 0 is referred to the output with Cs/Cf = 2. PHI2: PHIR
-* open, CS0 on; the output noise is integrated from 100 kHz. Noiseless resistors give every
-* floating node a DC point: 1 Gohm from the two pixel nodes to VRST (1 mV drop at the 1 pA
-* dark current), 1 Tohm from the open top plates to the summing nodes, 1 Gohm across each
-* Cf. The band starts well above every pole they make. A 100 kHz AC current into pixel
-* 0,0 gives the conversion gain and the node capacitance that refer the output to electrons.
+* noise held on the twin Cs of column 0 is integrated from 100 kHz and referred to the
+* output with Cs/Cf = 2. PHI2: PHIR open, CS0 on; the output noise is integrated from 1 MHz.
+* Noiseless resistors give every floating node a DC point: 1 Gohm from the two pixel nodes
+* to VRST (1 mV drop at the 1 pA dark current) and from the open top plates to the summing
+* nodes, and 10 Mohm across each Cf and from CMC to its PHI1 value. At fast_hot, 1 Gohm
+* across Cf let junction leakage push the PHI2 operating point off. The 10 Mohm poles sit
+* near 160 kHz, so the PHI2 band starts at 1 MHz; correlated double sampling about 0.5 us
+* apart takes out most noise below that anyway. A 100 kHz AC current into pixel 0,0 gives
+* the conversion gain and the node capacitance that refer the output to electrons.
 * The analytic part is four pixel reset kT/C terms, kT/C of Cs and of Cf (PHIR), both sides.
 * Switch noise on Cs is in the PHI1 integral too, so the sum counts it twice; the estimate
 * is high by that much. Two side circuits check that an rppd resistor and an on tgate give
@@ -52,14 +55,14 @@ iprobe 0 E0 dc 0 ac 1n
 * ---- DC holders, noiseless ----------------------------------------------------------------
 rholdp E0 xbench.xchannel.vrst 1e9 noisy=0
 rholdd xbench.ed0 xbench.xchannel.vrst 1e9 noisy=0
-rcfp xbench.xchannel.xamp.sp OUTN 1e9 noisy=0
-rcfn xbench.xchannel.xamp.sn OUTP 1e9 noisy=0
-rtp1 xbench.xchannel.xamp.tp1 xbench.xchannel.xamp.sp 1e12 noisy=0
-rtp2 xbench.xchannel.xamp.tp2 xbench.xchannel.xamp.sp 1e12 noisy=0
-rtp3 xbench.xchannel.xamp.tp3 xbench.xchannel.xamp.sp 1e12 noisy=0
-rtn1 xbench.xchannel.xamp.tn1 xbench.xchannel.xamp.sn 1e12 noisy=0
-rtn2 xbench.xchannel.xamp.tn2 xbench.xchannel.xamp.sn 1e12 noisy=0
-rtn3 xbench.xchannel.xamp.tn3 xbench.xchannel.xamp.sn 1e12 noisy=0
+rcfp xbench.xchannel.xamp.sp OUTN 1e7 noisy=0
+rcfn xbench.xchannel.xamp.sn OUTP 1e7 noisy=0
+rtp1 xbench.xchannel.xamp.tp1 xbench.xchannel.xamp.sp 1e9 noisy=0
+rtp2 xbench.xchannel.xamp.tp2 xbench.xchannel.xamp.sp 1e9 noisy=0
+rtp3 xbench.xchannel.xamp.tp3 xbench.xchannel.xamp.sp 1e9 noisy=0
+rtn1 xbench.xchannel.xamp.tn1 xbench.xchannel.xamp.sn 1e9 noisy=0
+rtn2 xbench.xchannel.xamp.tn2 xbench.xchannel.xamp.sn 1e9 noisy=0
+rtn3 xbench.xchannel.xamp.tn3 xbench.xchannel.xamp.sn 1e9 noisy=0
 
 * CMC floats outside PHIR, where the CMFB holds it by charge, so the PHI2 state holds it at
 * the value that the PHI1 state's operating point gives it. Open until then.
@@ -99,12 +102,19 @@ set tgate_rms = "$&onoise_total"
 * ---- PHI2 state ---------------------------------------------------------------------------
 * alter keeps the PHI1 solution as the starting point of the next operating point
 alter vcmchold dc=$cmc_dc
-alter rcmchold r=1e9
+alter rcmchold r=1e7
 alter vphir dc=0
 alter vcs dc=0
 alter vphi2 dc=$&logic
-noise v(outp,outn) iprobe dec 20 1e5 1e10
+noise v(outp,outn) iprobe dec 20 1e6 1e10
 set phi2_rms = "$&onoise_total"
+
+* ---- conversion gain and node capacitance -------------------------------------------------
+* At 100 kHz the 10 Mohm bridges would load Cf, so they go to 1 Gohm for the AC run, which
+* starts from the PHI2 solution.
+alter rcfp r=1e9
+alter rcfn r=1e9
+alter rcmchold r=1e9
 ac lin 1 1e5 1e5
 let omega = 2*pi*1e5
 let node_f = 1e-9/(omega*mag(v(e0)))

@@ -112,10 +112,14 @@ any edge, where it measures the numerical agreement of the two runs alone.
 
 **4.4 Noise bench operating points.** The PHI2 state has no DC point: CMC is held by charge
 outside PHIR, and the summing nodes only by Cf. Noiseless resistors hold the pixel nodes (1
-Gohm, since 1 Tohm dropped 1 V at the 1 pA dark current), the open top plates and each Cf,
-and CMC is held at the value that the PHI1 state's operating point gives it. The PHI2 state
-is reached with alter rather than a reset, so its operating point starts from the PHI1
-solution.
+Gohm, since 1 Tohm dropped 1 V at the 1 pA dark current), the open top plates, each Cf and
+CMC, which is held at the value that the PHI1 state's operating point gives it. The PHI2
+state is reached with alter rather than a reset, so its operating point starts from the PHI1
+solution. At fast_hot and 70 C, 1 Gohm across each Cf still failed: junction leakage moved
+the summing nodes, and ngspice fell back to its transient operating point, which then failed
+too (signoff run ci2). The Cf and CMC holders are 10 Mohm in the noise runs, the PHI2 band
+starts at 1 MHz, above their 160 kHz pole, and the holders return to 1 Gohm for the 100 kHz
+AC run that gives the conversion gain.
 
 ## 5. Recorded runs outside the locked rows
 
