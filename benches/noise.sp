@@ -31,21 +31,9 @@ vphir sphir 0 dc {hi}
 vcs   scs   0 dc {hi}
 vcs0  scs0  0 dc {hi}
 vphi2 sphi2 0 dc 0
-xdrst0 slow  lv_rst0 VDDD 0 logic_drive
-xdrst1 shigh lv_rst1 VDDD 0 logic_drive
-xdrst2 shigh lv_rst2 VDDD 0 logic_drive
-xdrst3 shigh lv_rst3 VDDD 0 logic_drive
-xdsel0 shigh lv_sel0 VDDD 0 logic_drive
-xdsel1 slow  lv_sel1 VDDD 0 logic_drive
-xdsel2 slow  lv_sel2 VDDD 0 logic_drive
-xdsel3 slow  lv_sel3 VDDD 0 logic_drive
-xdcs0  scs0  lv_cs0  VDDD 0 logic_drive
-xdcs1  scs   lv_cs1  VDDD 0 logic_drive
-xdcs2  scs   lv_cs2  VDDD 0 logic_drive
-xdcs3  scs   lv_cs3  VDDD 0 logic_drive
-xdphi1 scs   lv_phi1 VDDD 0 logic_drive
-xdphi2 sphi2 lv_phi2 VDDD 0 logic_drive
-xdphir sphir lv_phir VDDD 0 logic_drive
+xdrive slow shigh shigh shigh shigh slow slow slow scs0 scs scs scs scs sphi2 sphir
++ lv_rst0 lv_rst1 lv_rst2 lv_rst3 lv_sel0 lv_sel1 lv_sel2 lv_sel3
++ lv_cs0 lv_cs1 lv_cs2 lv_cs3 lv_phi1 lv_phi2 lv_phir VDDD 0 control_drive
 
 * ---- channel ------------------------------------------------------------------------------
 xbench E0 E4 OUTP OUTN lv_rst0 lv_rst1 lv_rst2 lv_rst3 lv_sel0 lv_sel1 lv_sel2 lv_sel3

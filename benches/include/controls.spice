@@ -14,6 +14,26 @@ rsource SOURCE in 100
 xbuffer OUT in VDDD VSS sg13g2_buf_2
 .ends logic_drive
 
+.subckt control_drive srst0 srst1 srst2 srst3 ssel0 ssel1 ssel2 ssel3 scs0 scs1 scs2 scs3
++ sphi1 sphi2 sphir lv_rst0 lv_rst1 lv_rst2 lv_rst3 lv_sel0 lv_sel1 lv_sel2 lv_sel3
++ lv_cs0 lv_cs1 lv_cs2 lv_cs3 lv_phi1 lv_phi2 lv_phir VDDD VSS
+xdrst0 srst0 lv_rst0 VDDD VSS logic_drive
+xdrst1 srst1 lv_rst1 VDDD VSS logic_drive
+xdrst2 srst2 lv_rst2 VDDD VSS logic_drive
+xdrst3 srst3 lv_rst3 VDDD VSS logic_drive
+xdsel0 ssel0 lv_sel0 VDDD VSS logic_drive
+xdsel1 ssel1 lv_sel1 VDDD VSS logic_drive
+xdsel2 ssel2 lv_sel2 VDDD VSS logic_drive
+xdsel3 ssel3 lv_sel3 VDDD VSS logic_drive
+xdcs0  scs0  lv_cs0  VDDD VSS logic_drive
+xdcs1  scs1  lv_cs1  VDDD VSS logic_drive
+xdcs2  scs2  lv_cs2  VDDD VSS logic_drive
+xdcs3  scs3  lv_cs3  VDDD VSS logic_drive
+xdphi1 sphi1 lv_phi1 VDDD VSS logic_drive
+xdphi2 sphi2 lv_phi2 VDDD VSS logic_drive
+xdphir sphir lv_phir VDDD VSS logic_drive
+.ends control_drive
+
 .subckt read_controls lv_rst0 lv_rst1 lv_rst2 lv_rst3 lv_sel0 lv_sel1 lv_sel2 lv_sel3
 + lv_cs0 lv_cs1 lv_cs2 lv_cs3 lv_phi1 lv_phi2 lv_phir VDDD VSS
 + tick=15.625n period=32 p1=9 p2=6 column=0
@@ -54,19 +74,7 @@ vcs3 scs3 VSS pwl(0 {hi} {toff1} {hi} {toff1+tr} 0 {ton2} 0 {ton2+tr} {a3} {toff
 + {tp+ton2} 0 {tp+ton2+tr} {a3} {tp+toff2} {a3} {tp+toff2+tr} 0 {2*tp} 0) r={tp}
 
 * ---- buffers ------------------------------------------------------------------------------
-xdrst0 srst0 lv_rst0 VDDD VSS logic_drive
-xdrst1 shigh lv_rst1 VDDD VSS logic_drive
-xdrst2 shigh lv_rst2 VDDD VSS logic_drive
-xdrst3 shigh lv_rst3 VDDD VSS logic_drive
-xdsel0 shigh lv_sel0 VDDD VSS logic_drive
-xdsel1 VSS   lv_sel1 VDDD VSS logic_drive
-xdsel2 VSS   lv_sel2 VDDD VSS logic_drive
-xdsel3 VSS   lv_sel3 VDDD VSS logic_drive
-xdcs0  scs0  lv_cs0  VDDD VSS logic_drive
-xdcs1  scs1  lv_cs1  VDDD VSS logic_drive
-xdcs2  scs2  lv_cs2  VDDD VSS logic_drive
-xdcs3  scs3  lv_cs3  VDDD VSS logic_drive
-xdphi1 sphi1 lv_phi1 VDDD VSS logic_drive
-xdphi2 sphi2 lv_phi2 VDDD VSS logic_drive
-xdphir sphir lv_phir VDDD VSS logic_drive
+xdrive srst0 shigh shigh shigh shigh VSS VSS VSS scs0 scs1 scs2 scs3 sphi1 sphi2 sphir
++ lv_rst0 lv_rst1 lv_rst2 lv_rst3 lv_sel0 lv_sel1 lv_sel2 lv_sel3
++ lv_cs0 lv_cs1 lv_cs2 lv_cs3 lv_phi1 lv_phi2 lv_phir VDDD VSS control_drive
 .ends read_controls
