@@ -37,32 +37,39 @@ The signal path runs from the pixel electrodes to the differential output as sho
 ## 2. Results
 
 The figures below come from the schematic (leaf cells netlisted by xschem, estimated wire
-loads, no layout yet), from a `signoff run` of signoff/kreadcolumn.toml in a clean clone on
-2026-12-22 (run ci1 in doc/design_notes.md, section 6). Supply figures are the worst of
-12 mismatch samples at each corner.
+loads, no layout yet). They are from run ci2, a `signoff run` of signoff/kreadcolumn.toml in
+a clean clone on 2026-12-22 (doc/design_notes.md, section 6), except read noise, which is
+from `signoff sim signoff/kreadcolumn.toml noise` after the noise bench was mended
+(section 4.4). Supply figures are the worst of 12 mismatch samples at each corner. Run ci2
+failed one row, read noise at fast_hot,
+whose operating point did not converge; the mended bench gives the figures shown. The frame
+bench at tt took 62 min in ci2, slow_cold 74 min and fast_hot 55 min, and the whole CI run
+took 100.5 min on the project's 8-core machine.
 
 | Row (limit)                          | tt      | slow_cold | fast_hot | State |
 |--------------------------------------|---------|-----------|----------|-------|
 | conversion gain (6 to 12 uV/e-)      | 8.99    | 8.27      | 9.77     | met |
 | INL (1 % FS)                         | 0.028   | 0.015     | 0.069    | met |
-| supply step (1 mV, stretch 0.3 mV)   | SUPPLY_TT | SUPPLY_SS | SUPPLY_FF | met |
-| read noise at 70 C (220 e- rms)      | 181     | 188       | NOISE_FF | met, estimate |
+| supply step (1 mV, stretch 0.3 mV)   | 0.221   | 0.208     | 0.222    | met, stretch met |
+| read noise at 70 C (220 e- rms)      | 180     | 188       | 172      | met, estimate |
 | PHI1 settling at 0 / 70 C (0.1 %)    | 0.005 / 0.005 | 0.003 / 0.019 | 0.007 / 0.008 | met |
 | PHI2 settling at 0 / 70 C (0.1 %)    | 0.001 / 0.001 | 0.004 / 0.005 | 0.0005 / 0.0007 | met |
 | DM phase margin (60 deg)             | 83.0    | 83.7      | 82.4     | met |
 | CM phase margin (45 deg)             | 82.7    | 82.2      | 83.2     | met |
-| bias start-up (2 us)                 | 0       | 0         | START_FF | met |
-| frame, pixels read (16)              | FRAME_TT | FRAME_SS | FRAME_FF | see CI |
-| power at tt (3 mW)                   | POWER_TT | | | see CI |
-| model against transistors (2 %)      | | | | not built |
+| bias start-up (2 us)                 | 0       | 0         | 0        | met |
+| frame, pixels read (16)              | 16      | 16        | 16       | met |
+| frame, fitted gain (uV/e-) / INL (% FS) | 9.00 / 0.028 | 8.28 / 0.028 | 9.80 / 0.073 | printed |
+| power at tt (3 mW)                   | 1.88    |           |          | met |
+| model against transistors (2 %)      |         |           |          | not built |
 | sequencer bench                      | 0 failures, 9,163 cycles, 0 unknowns | | | met |
-| flow slack and routing               | | | | not built |
+| flow slack and routing               |         |           |          | not built |
 
 The supply-step figure is the differential output change for one 20 mV VDDA step between
-the two samples of a pixel. The same bench prints the change of OUTP alone (about 2.2 mV at
-every corner), so the twin paths reject the step about ten times better than one side of the
-amplifier would. Start-up reads 0 us because the bias current is within 5 % of its final
-value before VDDA passes 90 %.
+the two samples of a pixel. The same bench prints the change of OUTP alone, 2.12 to 2.23 mV
+over all corners and samples, so the twin paths reject the step about ten times better than
+one side of the amplifier does. Start-up reads 0 us because the bias current is within 5 %
+of its final value before VDDA passes 90 %. The supply bench's null read, two runs with no
+step between the samples, agrees to 0.00005 mV.
 
 ## 3. Use
 

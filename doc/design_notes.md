@@ -144,3 +144,31 @@ node about 0.2 V below the 1.4 V the plan aimed at (item 1.2).
 3.6 V, hv and lv sf devices and 0 C, OUT rises in 0.56 ns and falls in 0.70 ns, and OUTB
 rises in 0.61 ns and falls in 0.65 ns, against the 5 ns budget. The shifter draws 3 pA from
 VDDA with its input high or low.
+
+## 6. Run times and CI
+
+Run ci2 is `bash .ci/run` in a clean clone of main with an empty HOME, on the 8-core machine
+of this project, started at 22:44 on 2026-12-22 while one more frame run shared the
+machine. The table below gives the wall time of each bench's ngspice runs in it.
+
+| Bench   | Runs | Mean     | Longest  |
+|---------|------|----------|----------|
+| gain    | 3    | 1.5 min  | 1.9 min  |
+| inl     | 3    | 3.3 min  | 4.0 min  |
+| supply  | 36   | 4.9 min  | 9.0 min  |
+| noise   | 3    | 2.3 min  | 5.9 min  |
+| settle  | 6    | 0.9 min  | 1.1 min  |
+| stab    | 3    | 5 s      | 6 s      |
+| startup | 3    | 1.4 min  | 1.4 min  |
+| seq     | 1    | 2 s      | 2 s      |
+| frame   | 3    | 64 min   | 74 min   |
+
+**6.1 The frame bench overruns its 15-minute target.** `make typical` (the frame bench at tt,
+beside CI's runs) took 66.9 min, against the plan's 15 minutes a
+corner. The sequencer's 1,406 transistors need about 570 CPU s per simulated microsecond,
+because every clock edge every 7.8 ns forces short time steps through all of them, and the
+frame needs about 4.7 us. A larger maximum step (3 ns) did not help much, and reltol 1e-3
+stopped the transient early. signoff runs the frame benches after the 36 supply runs, so CI
+took 100.5 min in run ci2, against the 30-minute aim and under CI's limit of 120 minutes. A smaller sequencer is the fix: most of its
+cells are the 22 output flops and 5 state flops, so the next step is to share state with the
+outputs further or to move the row decode into the row driver.
