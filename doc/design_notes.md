@@ -121,6 +121,10 @@ too (signoff run ci2). The Cf and CMC holders are 10 Mohm in the noise runs, the
 starts at 1 MHz, above their 160 kHz pole, and the holders return to 1 Gohm for the 100 kHz
 AC run that gives the conversion gain.
 
+**4.5 CI signed off the limits file as a configuration.** The first CI attempt ran
+`signoff run` on every signoff/*.toml, the included kreadcolumn.limits.toml among them. The
+Makefile now filters out *.limits.toml.
+
 ## 5. Recorded runs outside the locked rows
 
 **5.1 Over-range (make overrange, schematic, tt).** Row 0 is read five times with the
@@ -167,8 +171,10 @@ machine. The table below gives the wall time of each bench's ngspice runs in it.
 beside CI's runs) took 66.9 min, against the plan's 15 minutes a
 corner. The sequencer's 1,406 transistors need about 570 CPU s per simulated microsecond,
 because every clock edge every 7.8 ns forces short time steps through all of them, and the
-frame needs about 4.7 us. A larger maximum step (3 ns) did not help much, and reltol 1e-3
-stopped the transient early. signoff runs the frame benches after the 36 supply runs, so CI
+frame needs about 4.7 us. A larger maximum step (3 ns) did not help much, reltol 1e-3
+stopped the transient early, and a shorter stimulus (release at 2 ticks, EXPOSE of about 8
+ticks, 280 ticks in all) stopped with 'timestep too small' at a clock edge near 0.84 us in a
+scratch run at tt, so neither was taken. signoff runs the frame benches after the 36 supply runs, so CI
 took 100.5 min in run ci2, against the 30-minute aim and under CI's limit of 120 minutes. A smaller sequencer is the fix: most of its
 cells are the 22 output flops and 5 state flops, so the next step is to share state with the
 outputs further or to move the row decode into the row driver.
