@@ -31,7 +31,7 @@ signoff: build
 
 test: unit signoff
 
-overrange: overrange-run
+overrange: overrange-corners
 
 # ---- later stages ----------------------------------------------------------------------------
 corners layout model datasheet sweep-ripple:

@@ -11,7 +11,11 @@
 * near 160 kHz, so the PHI2 band starts at 1 MHz; correlated double sampling about 0.5 us
 * apart takes out most noise below that anyway. A 100 kHz AC current into pixel 0,0 gives
 * the conversion gain and the node capacitance that refer the output to electrons.
-* The analytic part is four pixel reset kT/C terms, kT/C of Cs and of Cf (PHIR), both sides.
+* The analytic part is four pixel reset kT/C terms and, on each side, kT Cs/Cf^2 and the PHIR
+* term kT (Cf + C_sum)/Cf^2. Cf + C_sum is the capacitance of the summing node when PHIR
+* opens with every CS open. It is read from AC currents into the summing nodes in that
+* state, with both outputs held at AC ground by capacitors that are 1e-21 F in every other
+* run and 1 F in that one.
 * Switch noise on Cs is in the PHI1 integral too, so the sum counts it twice; the estimate
 * is high by that much. Two side circuits check that an rppd resistor and an on tgate give
 * kT/C when their noise is integrated on a capacitor.
@@ -51,11 +55,19 @@ rtp3 xbench.xchannel.xamp.tp3 xbench.xchannel.xamp.sp 1e9 noisy=0
 rtn1 xbench.xchannel.xamp.tn1 xbench.xchannel.xamp.sn 1e9 noisy=0
 rtn2 xbench.xchannel.xamp.tn2 xbench.xchannel.xamp.sn 1e9 noisy=0
 rtn3 xbench.xchannel.xamp.tn3 xbench.xchannel.xamp.sn 1e9 noisy=0
+rtp0 xbench.xchannel.xamp.tp0 xbench.xchannel.xamp.sp 1e9 noisy=0
+rtn0 xbench.xchannel.xamp.tn0 xbench.xchannel.xamp.sn 1e9 noisy=0
 
 * CMC floats outside PHIR, where the CMFB holds it by charge, so the PHI2 state holds it at
 * the value that the PHI1 state's operating point gives it. Open until then.
 vcmchold cmchold 0 dc 0
-rcmchold cmchold xbench.xchannel.xamp.cmc 1e15 noisy=0
+rcmchold cmchold xbench.xchannel.cmc 1e15 noisy=0
+
+* ---- summing-node capacitance ------------------------------------------------------------
+isump 0 xbench.xchannel.xamp.sp dc 0 ac 0
+isumn 0 xbench.xchannel.xamp.sn dc 0 ac 0 180
+cgroundp OUTP 0 1e-21
+cgroundn OUTN 0 1e-21
 
 * ---- charge held on the twin Cs of column 0 -----------------------------------------------
 eheld held 0 vol='v(xbench.xchannel.xamp.tp0) - v(xbench.xchannel.col0) - v(xbench.xchannel.xamp.tn0) + v(xbench.xchannel.cold)'
@@ -76,7 +88,7 @@ set num_threads=1
 op
 let kt_now = boltzmann*(v(temperature) + 273.15)
 set kt = "$&kt_now"
-let cmc_now = v(xbench.xchannel.xamp.cmc)
+let cmc_now = v(xbench.xchannel.cmc)
 set cmc_dc = "$&cmc_now"
 
 * ---- PHI1 state and the side checks -------------------------------------------------------
@@ -99,30 +111,62 @@ set phi2_rms = "$&onoise_total"
 
 * ---- conversion gain and node capacitance -------------------------------------------------
 * At 100 kHz the 10 Mohm bridges would load Cf, so they go to 1 Gohm for the AC run, which
-* starts from the PHI2 solution.
+* starts from the PHI2 solution. CMC keeps its 10 Mohm, because 1 Gohm there fails the
+* operating point at fast_hot, and it bears on the common mode only.
 alter rcfp r=1e9
 alter rcfn r=1e9
-alter rcmchold r=1e9
 ac lin 1 1e5 1e5
 let omega = 2*pi*1e5
 let node_f = 1e-9/(omega*mag(v(e0)))
 let cg_v = mag(v(outp,outn))*omega*qe/1e-9
+set node_f = "$&node_f"
+set cg_v = "$&cg_v"
+
+* ---- summing-node capacitance when PHIR opens ---------------------------------------------
+* The two nodes are driven in antiphase, as the differential output sees their noise, and
+* the imaginary part of the admittance is taken, so the holders do not enter the figure.
+alter rcfp r=1e7
+alter rcfn r=1e7
+alter vcs0 dc=0
+alter vphi2 dc=0
+alter cgroundp capacitance=1
+alter cgroundn capacitance=1
+alter @iprobe[acmag]=0
+alter @isump[acmag]=1e-9
+alter @isumn[acmag]=1e-9
+ac lin 1 1e6 1e6
+let island_p = imag(1e-9/v(xbench.xchannel.xamp.sp))/(2*pi*1e6)
+let island_n = imag(-1e-9/v(xbench.xchannel.xamp.sn))/(2*pi*1e6)
+if mag(v(outp)) > 1e-3*mag(v(xbench.xchannel.xamp.sp)) | mag(v(outn)) > 1e-3*mag(v(xbench.xchannel.xamp.sn))
+  echo "error: the outputs are not at AC ground in the summing-node run"
+  quit 1
+end
+if island_p < unit_f | island_n < unit_f
+  echo "error: a summing node reads less than its own Cf"
+  quit 1
+end
+set island_p = "$&island_p"
+set island_n = "$&island_n"
 
 * ---- sum ----------------------------------------------------------------------------------
-let pixel_e2 = 4*$kt*node_f/qe^2
-let caps_v2 = 2*$kt*(2*unit_f)/unit_f^2 + 2*$kt/unit_f
-let chain_e2 = ((2*$held_rms)^2 + $phi2_rms^2)/cg_v^2
-let noise_e = sqrt(pixel_e2 + caps_v2/cg_v^2 + chain_e2)
+let pixel_e2 = 4*$kt*$node_f/qe^2
+let caps_v2 = 2*$kt*(2*unit_f)/unit_f^2 + $kt*($island_p + $island_n)/unit_f^2
+let chain_e2 = ((2*$held_rms)^2 + $phi2_rms^2)/$cg_v^2
+let noise_e = sqrt(pixel_e2 + caps_v2/$cg_v^2 + chain_e2)
 let pixel_ktc_e = sqrt(pixel_e2)
 let chain_e = sqrt(chain_e2)
-let node_ff = node_f*1e15
-let noise_cg_uv = cg_v*1e6
+let node_ff = $node_f*1e15
+let csum_ff = (($island_p + $island_n)/2 - unit_f)*1e15
+let phir_ktc_e = sqrt($kt*($island_p + $island_n)/unit_f^2)/$cg_v
+let noise_cg_uv = $cg_v*1e6
 let rppd_ktc_ratio = $rppd_rms^2/($kt/unit_f)
 let tgate_ktc_ratio = $tgate_rms^2/($kt/unit_f)
 print noise_e
 print pixel_ktc_e
 print chain_e
 print node_ff
+print csum_ff
+print phir_ktc_e
 print noise_cg_uv
 print rppd_ktc_ratio
 print tgate_ktc_ratio

@@ -1,34 +1,16 @@
-kreadcolumn over-range, 200 ke- and 2 Me- in pixel 0,0 with 10 ke- in pixel 0,1, at tt
+kreadcolumn over-range, 200 ke- and 2 Me- in pixel 0,0 with 10 ke- in pixel 0,1
 * ------------------------------------------------------------------------------------------
 * overrange.sp  over-range pixel, its neighbour and the next read
 * ------------------------------------------------------------------------------------------
 * Row 0 is read five times with the product's row schedule (64 ticks, all four columns).
 * Read 1 is the reference (30 ke- and 10 ke-), reads 2 and 3 put 200 ke- and 2 Me- on
 * pixel 0,0, and read 4 repeats the reference. The 10 ke- neighbour in reads 2 and 3 and
-* both pixels in read 4 must match read 1 within 1 % of full scale. Run it with
-* `make overrange`, which supplies the kit's .spiceinit.
+* both pixels in read 4 must match read 1 within 1 % of full scale. It is a recorded run,
+* not a row: `make overrange` runs it through runs/recorded.toml at the three corners.
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.lib cornerHBT.lib hbt_typ
-.lib cornerDIO.lib dio_tt
-.include sg13g2_stdcell.spice
-.include ../build/netlist/pixel.spice
-.include ../build/netlist/col_sink.spice
-.include ../build/netlist/level_shifter.spice
-.include ../build/netlist/ota.spice
-.include ../build/netlist/sc_cmfb.spice
-.include ../build/netlist/tgate.spice
-.include ../build/netlist/bias.spice
 .include include/bench_channel.spice
 .include include/controls.spice
-.temp 27
-.options method=gear reltol=1e-4
 
-.param vdd    = 3.3
-.param vddd   = 1.2
 .param tick   = 15.625n
 .param tr     = 100p
 .param hi     = {vddd}
@@ -124,9 +106,5 @@ print after_pixel_pct
 print after_next_pct
 let worst_pct = max(max(next_200k_pct, next_2m_pct), max(after_pixel_pct, after_next_pct))
 print worst_pct
-if worst_pct > 1
-  echo "over-range run: an error is above 1 % of full scale"
-  quit 1
-end
 .endc
 .end

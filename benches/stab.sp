@@ -1,10 +1,13 @@
-* kreadcolumn stab: loop gain of the transfer phase, differential and common mode
+* kreadcolumn stab: loop gain of sc_amp in the transfer phase, differential and common mode
 * ------------------------------------------------------------------------------------------
 * stab.sp  loop gain of the amplifier in the transfer phase
 * ------------------------------------------------------------------------------------------
-* Inductors of 1 TH hold the DC point and are open over the whole sweep.
+* The loops are broken only at the loop-break ports of sc_amp (AOP/AON against OUTP/OUTN,
+* CMI against CMC), so the same deck runs on the drawn cell. Inductors of 1 TH hold the DC
+* point and are open over the whole sweep.
 
 .include include/sampler.spice
+.include ../spice/sc_amp.spice
 
 .param vcol = 1.0
 .param big  = 1e12
@@ -24,88 +27,45 @@ rcold colsrc COLD 2k
 vhigh ON 0 {vdd}
 vlow OFF 0 0
 
-* ---- sampling capacitors and column switches ------------------------------------------------
-xcsp0_0 TP0 COL0 cap_cmim w=8.1u l=8.1u
-xcsp0_1 TP0 COL0 cap_cmim w=8.1u l=8.1u
-xcsn0_0 TN0 COLD cap_cmim w=8.1u l=8.1u
-xcsn0_1 TN0 COLD cap_cmim w=8.1u l=8.1u
-xcsp1_0 TP1 COL1 cap_cmim w=8.1u l=8.1u
-xcsp1_1 TP1 COL1 cap_cmim w=8.1u l=8.1u
-xcsn1_0 TN1 COLD cap_cmim w=8.1u l=8.1u
-xcsn1_1 TN1 COLD cap_cmim w=8.1u l=8.1u
-xcsp2_0 TP2 COL2 cap_cmim w=8.1u l=8.1u
-xcsp2_1 TP2 COL2 cap_cmim w=8.1u l=8.1u
-xcsn2_0 TN2 COLD cap_cmim w=8.1u l=8.1u
-xcsn2_1 TN2 COLD cap_cmim w=8.1u l=8.1u
-xcsp3_0 TP3 COL3 cap_cmim w=8.1u l=8.1u
-xcsp3_1 TP3 COL3 cap_cmim w=8.1u l=8.1u
-xcsn3_0 TN3 COLD cap_cmim w=8.1u l=8.1u
-xcsn3_1 TN3 COLD cap_cmim w=8.1u l=8.1u
-xswp0 TP0 SP ON OFF VDDA 0 tgate
-xswn0 TN0 SN ON OFF VDDA 0 tgate
-xswp1 TP1 SP OFF ON VDDA 0 tgate
-xswn1 TN1 SN OFF ON VDDA 0 tgate
-xswp2 TP2 SP OFF ON VDDA 0 tgate
-xswn2 TN2 SN OFF ON VDDA 0 tgate
-xswp3 TP3 SP OFF ON VDDA 0 tgate
-xswn3 TN3 SN OFF ON VDDA 0 tgate
+* ---- amplifier and its loads --------------------------------------------------------------
+xamp COL0 COL1 COL2 COL3 COLD OUTP OUTN AOP AON CMC CMI
++ ON OFF OFF OFF OFF ON ON ON
++ OFF ON OFF ON ON OFF VCM VBP VBPC VBN VBNC VBCM VDDA 0 sc_amp
+xloadp OUTP 0 sampler
+xloadn OUTN 0 sampler
 
-* ---- feedback, reset switches open ----------------------------------------------------------
-xcfp SP OUTNL cap_cmim w=8.1u l=8.1u
-xcfn SN OUTPL cap_cmim w=8.1u l=8.1u
-xrsp SP OUTNL OFF ON VDDA 0 tgate
-xrsn SN OUTPL OFF ON VDDA 0 tgate
-lfp SP OUTNL {big}
-lfn SN OUTPL {big}
+* ---- DC holders on the labelled inner nets ------------------------------------------------
+* With PHIR and three CS switches open, the summing nodes and three top-plate pairs have no
+* DC path, so the PHIR state's connections are restored through inductors.
+lfp xamp.sp OUTN {big}
+lfn xamp.sn OUTP {big}
+ltp1 xamp.tp1 xamp.sp {big}
+ltn1 xamp.tn1 xamp.sn {big}
+ltp2 xamp.tp2 xamp.sp {big}
+ltn2 xamp.tn2 xamp.sn {big}
+ltp3 xamp.tp3 xamp.sp {big}
+ltn3 xamp.tn3 xamp.sn {big}
 
-* Open switches leave the other top plates with no DC path, which defeats the operating point.
-ltp1 TP1 SP {big}
-ltn1 TN1 SN {big}
-ltp2 TP2 SP {big}
-ltn2 TN2 SN {big}
-ltp3 TP3 SP {big}
-ltn3 TN3 SN {big}
-
-* ---- amplifier, CMFB in PHI2 and the loads ------------------------------------------------
-xota SP SN OUTP OUTN CMCO VBP VBPC VBN VBNC VDDA 0 ota
-xcmfb OUTPL OUTNL VCM VBCM CMCF OFF ON ON OFF VDDA 0 sc_cmfb
-xloadp OUTPL 0 sampler
-xloadn OUTNL 0 sampler
-
-* ---- estimated wire loads, as in sc_amp ---------------------------------------------------
-xwsp SP 0 cparasitic c=20f
-xwsn SN 0 cparasitic c=20f
-xwtp0 TP0 0 cparasitic c=5f
-xwtn0 TN0 0 cparasitic c=5f
-xwtp1 TP1 0 cparasitic c=5f
-xwtn1 TN1 0 cparasitic c=5f
-xwtp2 TP2 0 cparasitic c=5f
-xwtn2 TN2 0 cparasitic c=5f
-xwtp3 TP3 0 cparasitic c=5f
-xwtn3 TN3 0 cparasitic c=5f
-xwop OUTPL 0 cparasitic c=30f
-xwon OUTNL 0 cparasitic c=30f
-xwcmc CMCF 0 cparasitic c=5f
-
-* ---- DC of CMC ---------------------------------------------------------------------------
-* CMC has no DC path in PHI2, so a second sc_cmfb held in PHIR sets it through inductors, as
-* the refresh does.
+* ---- DC of CMI ---------------------------------------------------------------------------
+* CMC has no DC path in PHI2. A second sc_cmfb held in PHIR senses the outputs through
+* inductors and sets CMI, as the refresh does, so the output common mode sits where the
+* closed loop puts it at every corner. A fixed source would leave it to the OTA's offset.
 xcmfbdc OUTPD OUTND VCM VBCM CMCD ON OFF OFF ON VDDA 0 sc_cmfb
-ldcp OUTPL OUTPD {big}
-ldcn OUTNL OUTND {big}
-ldcc CMCD CMCO {big}
+ldcp OUTP OUTPD {big}
+ldcn OUTN OUTND {big}
+ldcc CMCD CMI {big}
 
 * ---- Tian probes --------------------------------------------------------------------------
 * The differential loop is broken at both OTA outputs and driven in antiphase, the
-* common-mode loop at CMC. Each probe takes a voltage run and a current run.
-vdm2p probep OUTP dc 0
-vdm1p probep OUTPL dc 0 ac 0
+* common-mode loop between CMC and CMI. Each probe takes a voltage run and a current run.
+vdm2p probep AOP dc 0
+vdm1p probep OUTP dc 0 ac 0
 idmp 0 probep dc 0 ac 0
-vdm2n proben OUTN dc 0
-vdm1n proben OUTNL dc 0 ac 0 180
+vdm2n proben AON dc 0
+vdm1n proben OUTN dc 0 ac 0 180
 idmn 0 proben dc 0 ac 0 180
-vcm2 probec CMCO dc 0
-vcm1 probec CMCF dc 0 ac 0
+vcm2 probec CMI dc 0
+vcm1 probec CMC dc 0 ac 0
 icm 0 probec dc 0 ac 0
 
 .control
@@ -123,7 +83,7 @@ ac dec 40 1k 10g
 alter @idmp[acmag]=0
 alter @idmn[acmag]=0
 
-* common-mode loop at CMC
+* common-mode loop
 alter @vcm1[acmag]=1
 ac dec 40 1k 10g
 alter @vcm1[acmag]=0

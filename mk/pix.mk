@@ -12,12 +12,3 @@ shifter-crossing: build/netlist/level_shifter.spice
 	set -o pipefail; cd build/shifter_crossing && \
 	    ngspice -b $(CURDIR)/benches/shifter_crossing.sp 2>&1 | tee shifter_crossing.log | \
 	    grep -E '^[a-z_]+ = '
-
-# ---- over-range run -----------------------------------------------------------------------
-.PHONY: overrange-run
-overrange-run: netlists
-	@mkdir -p build/overrange
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/overrange/
-	set -o pipefail; cd build/overrange && \
-	    ngspice -b $(CURDIR)/benches/overrange.sp 2>&1 | tee overrange.log | \
-	    grep -E '^[a-z_0-9]+ += '

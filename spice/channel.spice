@@ -33,6 +33,8 @@ xclk lv_cs0 lv_cs1 lv_cs2 lv_cs3 lv_phi1 lv_phi2 lv_phir
 + CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3 PHI1 PHI1B PHI2 PHI2B PHIR PHIRB VDDD VDDA VSS clk_driver
 
 * ---- amplifier ----------------------------------------------------------------------------
-xamp COL0 COL1 COL2 COL3 COLD OUTP OUTN CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3
-+ PHIR PHIRB PHI1 PHI1B PHI2 PHI2B VCM VBP VBPC VBN VBNC VBCM VDDA VSS sc_amp
+* loop-break ports joined here
+xamp COL0 COL1 COL2 COL3 COLD OUTP OUTN OUTP OUTN CMC CMC CS0 CS1 CS2 CS3
++ CSB0 CSB1 CSB2 CSB3 PHIR PHIRB PHI1 PHI1B PHI2 PHI2B VCM VBP VBPC VBN VBNC VBCM VDDA VSS
++ sc_amp
 .ends channel

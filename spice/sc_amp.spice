@@ -5,9 +5,12 @@
 * the switch side of each Cs and the summing node of each Cf. Bottom plates sit on the
 * driven column and output nodes, where their larger parasitic does no harm.
 
-.subckt sc_amp COL0 COL1 COL2 COL3 COLD OUTP OUTN CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3
-+ PHIR PHIRB PHI1 PHI1B PHI2 PHI2B VCM VBP VBPC VBN VBNC VBCM VDDA VSS
+.subckt sc_amp COL0 COL1 COL2 COL3 COLD OUTP OUTN AOP AON CMC CMI CS0 CS1 CS2 CS3
++ CSB0 CSB1 CSB2 CSB3 PHIR PHIRB PHI1 PHI1B PHI2 PHI2B VCM VBP VBPC VBN VBNC VBCM VDDA VSS
 * PHI1 and PHI1B are not used inside, because PHIR with every CS closed is the sampling phase.
+* AOP, AON and CMI are loop-break ports: the OTA drives AOP and AON and takes its
+* common-mode control from CMI. The level above joins AOP to OUTP, AON to OUTN and CMI to
+* CMC, and the stability bench breaks the loops there, because the extracted cell is flat.
 
 * ---- sampling capacitors, two units each ----------------------------------------------
 xcsp0_0 TP0 COL0 cap_cmim w=8.1u l=8.1u
@@ -44,21 +47,7 @@ xrsp SP OUTN PHIR PHIRB VDDA VSS tgate
 xrsn SN OUTP PHIR PHIRB VDDA VSS tgate
 
 * ---- amplifier and common-mode feedback ---------------------------------------------------
-xota SP SN OUTP OUTN CMC VBP VBPC VBN VBNC VDDA VSS ota
+xota SP SN AOP AON CMI VBP VBPC VBN VBNC VDDA VSS ota
 xcmfb OUTP OUTN VCM VBCM CMC PHIR PHIRB PHI2 PHI2B VDDA VSS sc_cmfb
 
-* ---- estimated wire loads -----------------------------------------------------------------
-xwsp SP VSS cparasitic c=20f
-xwsn SN VSS cparasitic c=20f
-xwtp0 TP0 VSS cparasitic c=5f
-xwtn0 TN0 VSS cparasitic c=5f
-xwtp1 TP1 VSS cparasitic c=5f
-xwtn1 TN1 VSS cparasitic c=5f
-xwtp2 TP2 VSS cparasitic c=5f
-xwtn2 TN2 VSS cparasitic c=5f
-xwtp3 TP3 VSS cparasitic c=5f
-xwtn3 TN3 VSS cparasitic c=5f
-xwop OUTP VSS cparasitic c=30f
-xwon OUTN VSS cparasitic c=30f
-xwcmc CMC VSS cparasitic c=5f
 .ends sc_amp
