@@ -16,7 +16,7 @@ NETLISTS    := $(CELLS:%=build/netlist/%.spice)
 
 all: build
 
-build: netlists seq-netlist
+build: netlists seq-netlist layout-build
 
 # ---- main runs -------------------------------------------------------------------------------
 typical: build
@@ -25,16 +25,25 @@ typical: build
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration is signed off whole; a failed run stops the target.
+# Every configuration is signed off whole, and any failed one fails the target.
 signoff: build
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
 
 overrange: overrange-corners
 
-# ---- later stages ----------------------------------------------------------------------------
-corners layout model datasheet sweep-ripple:
+# The specification's corners with mismatch, then the recorded runs of mk/runs.mk.
+corners: build
+	signoff run $(CONFIG)
+	$(MAKE) mismatch crossings overrange-corners
+
+# ---- drawn amplifier and later stages ---------------------------------------------------------
+layout: layout-build
+	signoff run signoff/sc_amp.toml
+	$(MAKE) layout-png
+
+model datasheet sweep-ripple:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 # ---- leaf netlists from xschem --------------------------------------------------------------
