@@ -125,9 +125,94 @@ covers it. Rows marked *later* are carried in signoff/pending until that stage i
      - Each judged read gets exactly one 20 mV edge between its PHI1 and the end of its
        transfer, VDDA returns and settles before the next PHI1, and the worst magnitude is
        reported.
+
+3. Findings on the first whole channel and the later stages
+===========================================================
+
+The landed channel and the plan of the corner, layout, model and flow stages were reviewed
+in the same way. Each finding below is folded into the plan and covered as the last column
+says. Figures named ci3 come from the whole CI run of the drawn amplifier (design notes,
+section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-15
+     - CI took 100.5 min on 8 cores because the frame bench simulated the sequencer's 1,406
+       transistors (55 to 74 min a corner); a 2-core machine passes CI's 120 minutes.
+     - serious
+     - The frame bench co-simulates the synthesised gate netlist in Icarus through d_cosim,
+       driving the kit's transistor-level buffers; power moves to a one-row power bench at
+       tt with the transistor-level sequencer; the whole .ci/run is held to 180 CPU-min.
+     - CI's CPU time and each bench's time, printed by .ci/run and recorded in the design
+       notes (section 6); make frame-cells compares the two sequencer views at tt.
+   * - DR-16
+     - With the start-up device removed the start-up bench still read 0.29 us, because the
+       VDDA ramp starts the core; the bench also fed the bias with an ideal follower model.
+     - serious
+     - Two bench-driven kit devices hold the core at zero current until VDDA passes 90 %;
+       the bias carries the pixel array, the five sinks and sc_amp.
+     - startup bench (start_us) at every corner; planted fault startup_removed, which must
+       fail bias_startup (14 us, the whole window, at all three corners in scratch runs).
+   * - DR-17
+     - The stability bench wrote its own capacitors and switches around the OTA, so it would
+       keep judging a schematic copy once sc_amp is drawn.
+     - serious
+     - The stab bench instantiates sc_amp and breaks both loops at its loop-break ports.
+     - stab bench (pm_dm_deg, pm_cm_deg) on the extracted sc_amp at every corner.
+   * - DR-18
+     - The PHIR kT/C was taken on Cf alone, about 2.9 times too small.
+     - minor
+     - The term is kT (Cf + C_sum) / Cf^2 a side, with C_sum from the bench's own AC run
+       (186 fF at tt on the schematic).
+     - noise bench (noise_e), estimate.
+   * - DR-19
+     - The supply figure is set by one placement (the edge 5 ns before PHI2 ends), which
+       is a systematic unsettled transient and not mismatch.
+     - minor
+     - No change for the 1 mV limit. The README gives the figure for each placement, with
+       its systematic part and its spread.
+     - supply bench, worst of 12 samples at each corner; the placement table in the README.
+   * - DR-20
+     - The plan's supply bench text still placed several edges in one read.
+     - minor
+     - The plan describes one edge a read with the null read first, as the bench does (R2-1).
+     - supply bench.
+   * - DR-21
+     - The CPU budget left out the supply cost, the model, the fault reruns and the flow.
+     - minor
+     - Every item is counted against 180 CPU-min; a supply sample measured 1.6 CPU-min at tt.
+     - the recorded bench times (design notes, section 6).
+   * - DR-22
+     - A circuit fault in sc_amp's schematic changes nothing simulated once sc_amp is drawn.
+     - minor
+     - The model-moving fault goes into a block that stays schematic (pixel MIM at half
+       area); the output-polarity fault moved from sc_amp's port line to the instance line
+       in channel.spice.
+     - planted fault output_polarity (conv_gain); the model-moving fault comes with the
+       model and stays in signoff/pending.
+   * - DR-23
+     - Dropping ota and tgate from the cell list breaks the side runs that use them alone.
+     - minor
+     - They stay listed as schematics, and every row's deck instantiates sc_amp.
+     - signoff/kreadcolumn.toml; the noise bench's switch check.
+   * - DR-24
+     - A loop cannot be broken inside a flat extracted cell.
+     - minor
+     - sc_amp has AOP and AON apart from OUTP and OUTN, and CMI apart from CMC, joined in
+       channel.spice.
+     - stab bench; LVS of sc_amp, whose schematic has the separate ports.
+
+
      - supply bench (step_mv), four placements in four reads and a null read.
 
-3. Changes to the plan made while building
+4. Changes to the plan made while building
 ==========================================
 
 The changes below alter the plan's timing or levels. Each was checked against the cases

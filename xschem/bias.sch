@@ -11,7 +11,7 @@ T {VBN: gate of an hv NMOS w=2u l=1u diode carrying IU (10 uA at tt).} -400 -560
 T {VBNC: gate that holds a VBN mirror drain near 0.2 V under an hv NMOS w=2u l=0.5u cascode at IU.} -400 -520 0 0 0.3 0.3 {}
 T {VBP: gate of an hv PMOS w=8u l=1u carrying IU from VDDA (the OTA tail and sources).} -400 -480 0 0 0.3 0.3 {}
 T {VBPC: gate that holds a VBP source drain 0.37 V below VDDA under an hv PMOS w=4u l=0.5u at IU.} -400 -440 0 0 0.3 0.3 {}
-T {VBCM: as VBP, on its own diode, for the tail of the CMFB error amplifier.} -400 -400 0 0 0.3 0.3 {}
+T {VBCM: gate of an hv PMOS w=8u l=1u carrying 1.5 IU, for the tail of the CMFB error amplifier.} -400 -400 0 0 0.3 0.3 {}
 T {Ladder taps from VSS: VCM after unit 18 (0.36), VAB after 34 (0.68), VRST after 35 (0.70).} -400 -360 0 0 0.3 0.3 {}
 T {VAB sits one unit under VRST: the pixel clamp needs its gate as high as the ladder allows.} -400 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 280 0 0 {name=MP1 l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -70,11 +70,12 @@ C {lab_pin.sym} 400 540 0 0 {name=l36 lab=VBP}
 C {lab_pin.sym} 440 570 0 0 {name=l37 lab=VBP}
 C {lab_pin.sym} 440 540 0 0 {name=l38 lab=VDDA}
 T {VBP unit} 460 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 540 0 0 {name=MB3 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 540 0 0 {name=MB3 l=1u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 510 0 0 {name=l39 lab=VBCM}
 C {lab_pin.sym} 820 540 0 0 {name=l40 lab=VBN}
 C {lab_pin.sym} 860 570 0 0 {name=l41 lab=VSS}
 C {lab_pin.sym} 860 540 0 0 {name=l42 lab=VSS}
+T {1.5 IU, so the CMFB integrator unwinds within 80 ns of a column step} 880 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 540 0 0 {name=MB4 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 510 0 0 {name=l43 lab=VDDA}
 C {lab_pin.sym} 1240 540 0 0 {name=l44 lab=VBCM}
@@ -274,6 +275,10 @@ C {sg13g2_pr/cap_cmim.sym} 2520 2360 0 0 {name=CD_VCM model=cap_cmim w=36u l=36u
 C {lab_pin.sym} 2520 2330 0 0 {name=l171 lab=VCM}
 C {lab_pin.sym} 2520 2390 0 0 {name=l172 lab=VSS}
 T {decoupling, 2 pF} 2560 2400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2940 2360 0 0 {name=CD_VBNC model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 2940 2330 0 0 {name=l173 lab=VBNC}
+C {lab_pin.sym} 2940 2390 0 0 {name=l174 lab=VSS}
+T {decoupling, 2 pF, against the kick of the OTA fold nodes through the cascode gates} 2980 2400 0 0 0.2 0.2 {}
 C {iopin.sym} -1000 -400 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -1000 -360 0 0 {name=p2 lab=VSS}
 C {opin.sym} -1000 -320 0 0 {name=p3 lab=VBN}
