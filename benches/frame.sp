@@ -1,31 +1,34 @@
-* kreadcolumn frame, 16 pixels read at 4 Mpixel/s by the whole channel and its sequencer
+* kreadcolumn frame, 16 pixels read at 4 Mpixel/s with the sequencer co-simulated
 * ------------------------------------------------------------------------------------------
-* The sequencer is its synthesised netlist of kit cells at transistor level. After rst_n rises
-* it runs FLUSH (8 ticks), EXPOSE while expose is high, then READ. The charge pattern puts a
-* small charge after full scale in the next column, so Cf reset residue shows up. Each pixel
-* is sampled as valid falls, at the end of its transfer.
+* The sequencer is its synthesised gate netlist in Icarus, driving the channel through kit
+* buffers. After rst_n rises it runs FLUSH (8 ticks), EXPOSE while expose is high, then READ.
+* The charge pattern puts a small charge after full scale in the next column, so Cf reset
+* residue shows up. Each pixel is sampled as valid falls, at the end of its transfer.
 
-.include ../spice/kreadcolumn.spice
+.include ../spice/kreadcolumn_cosim.spice
 .include include/ase.spice
 .include include/sampler.spice
 .include include/controls.spice
 
 .param tick     = 15.625n
+.param tassert  = 2n
 .param trelease = {4*tick}
 .param tcharge  = {15*tick}
 .param twidth   = {10*tick}
 .param texpose  = {28*tick}
-.param tstop    = {300*tick}
+.param tstop    = {284*tick}
 
 * ---- supplies -----------------------------------------------------------------------------
-* The bench's own drivers sit on vbench, so VDDD carries only the channel's logic.
 vdda   VDDA   0 {vdd}
 vddd   VDDD   0 {vddd}
 vbench VBENCH 0 {vddd}
 
 * ---- clock, reset and expose --------------------------------------------------------------
+* rst_n starts high and falls before the first clock edge, so that reset acts on a real
+* negedge in Icarus whatever its input held before time 0.
 vclock  sclock  0 pulse(0 {vddd} {tick/2} 100p 100p {tick/2-100p} {tick})
-vreset  sreset  0 pwl(0 0 {trelease} 0 {trelease+100p} {vddd})
+vreset  sreset  0 pwl(0 {vddd} {tassert} {vddd} {tassert+100p} 0 {trelease} 0
++ {trelease+100p} {vddd})
 vexpose sexpose 0 pwl(0 {vddd} {texpose} {vddd} {texpose+100p} 0)
 xdclock  sclock  clk    VBENCH 0 logic_drive
 xdreset  sreset  rst_n  VBENCH 0 logic_drive
@@ -33,18 +36,10 @@ xdexpose sexpose expose VBENCH 0 logic_drive
 
 * ---- channel ------------------------------------------------------------------------------
 xtop E0 E1 E2 E3 E4 E5 E6 E7 E8 E9 E10 E11 E12 E13 E14 E15 ED0 ED1 ED2 ED3
-+ OUTP OUTN clk rst_n expose valid pix0 pix1 pix2 pix3 exp frame VDDA VDDD 0 kreadcolumn
++ OUTP OUTN clk rst_n expose valid known VDDA VDDD 0 kreadcolumn_cosim
 xloadp OUTP 0 sampler
 xloadn OUTN 0 sampler
-
-* Logic outputs go to the next stage's inputs.
 xwvalid valid 0 cparasitic c=10f
-xwpix0  pix0  0 cparasitic c=10f
-xwpix1  pix1  0 cparasitic c=10f
-xwpix2  pix2  0 cparasitic c=10f
-xwpix3  pix3  0 cparasitic c=10f
-xwexp   exp   0 cparasitic c=10f
-xwframe frame 0 cparasitic c=10f
 
 * ---- sensor models ------------------------------------------------------------------------
 xase0  E0  0 ase electrons=60000 ton={tcharge} tw={twidth}
@@ -68,21 +63,24 @@ xdark1 ED1 0 ase
 xdark2 ED2 0 ase
 xdark3 ED3 0 ase
 
-.csparam tstop={tstop} vhalf={vddd/2} supply={vdd} logic={vddd}
+.csparam tstop={tstop} tick={tick} vhalf={vddd/2} logic={vddd}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(valid) v(frame) i(vdda) i(vddd)
+* ngspice cuts trtol from 7 to 1 for any XSPICE device, which nearly doubled the run time
+* while moving no sample by more than 0.14 mV, so the default is kept as in the other benches.
+set xtrtol=7
+save v(outp) v(outn) v(valid) v(known)
 tran 1n $&tstop 0 3n
 let vdiff = v(outp) - v(outn)
 
-* ---- power over READ ----------------------------------------------------------------------
-meas tran read_start when v(frame)=$&vhalf rise=1
-meas tran read_end   when v(frame)=$&vhalf fall=1
-meas tran analog_a avg i(vdda) from=$&read_start to=$&read_end
-meas tran logic_a  avg i(vddd) from=$&read_start to=$&read_end
-let power_mw = -(analog_a*supply + logic_a*logic)*1e3
-print power_mw
+* ---- unknown controls ---------------------------------------------------------------------
+* Controls change only at clock edges, so the time that known is low, counted from the first
+* clock edge and taken in ticks, is the number of ticks with an unknown control.
+let tfirst = tick/2
+meas tran known_integral integ v(known) from=$&tfirst to=$&tstop
+let unknown_span = (tstop - tfirst - known_integral/logic)/tick
+print unknown_span
 
 * ---- pixel samples ------------------------------------------------------------------------
 meas tran t0 when v(valid)=$&vhalf fall=1

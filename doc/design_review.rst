@@ -131,8 +131,7 @@ covers it. Rows marked *later* are carried in signoff/pending until that stage i
 
 The landed channel and the plan of the corner, layout, model and flow stages were reviewed
 in the same way. Each finding below is folded into the plan and covered as the last column
-says. Figures named ci3 come from the whole CI run of the drawn amplifier (design notes,
-section 6).
+says.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +150,7 @@ section 6).
        driving the kit's transistor-level buffers; power moves to a one-row power bench at
        tt with the transistor-level sequencer; the whole .ci/run is held to 180 CPU-min.
      - CI's CPU time and each bench's time, printed by .ci/run and recorded in the design
-       notes (section 6); make frame-cells compares the two sequencer views at tt.
+       notes (section 7); make frame-cells compares the two sequencer views at tt.
    * - DR-16
      - With the start-up device removed the start-up bench still read 0.29 us, because the
        VDDA ramp starts the core; the bench also fed the bias with an ideal follower model.
@@ -188,7 +187,7 @@ section 6).
      - The CPU budget left out the supply cost, the model, the fault reruns and the flow.
      - minor
      - Every item is counted against 180 CPU-min; a supply sample measured 1.6 CPU-min at tt.
-     - the recorded bench times (design notes, section 6).
+     - the recorded bench times (design notes, section 7).
    * - DR-22
      - A circuit fault in sc_amp's schematic changes nothing simulated once sc_amp is drawn.
      - minor

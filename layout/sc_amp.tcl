@@ -222,15 +222,19 @@ set pitch 11.5
 set half_plate 4.65
 set unit [magic::gencell_makecell sg13g2::cap_cmim w 8.1 l 8.1]
 proc ux {k} {global pitch; expr {$k * $pitch}}
-proc uy {r} {global pitch; expr {16.15 + $r * $pitch}}
+proc uy {r} {global pitch; expr {20.15 + $r * $pitch}}
 
 set array_top [expr {[uy 2] + $half_plate}]
 set col_base [expr {$array_top + 1.5}]
 foreach net {COLD COL0 COL1 COL2 COL3} i {0 1 2 3 4} {
     track $net [expr {$col_base + 0.8 * $i}]
 }
-set tp_base -1.5
-foreach net {TP0 TN0 TP1 TN1 TP2 TN2 TP3 TN3 SP SN OUTN OUTP} i {0 1 2 3 4 5 6 7 8 9 10 11} {
+# A grounded shield runs between the top-plate pairs of different columns, because a
+# plate that still floats picks up the swing of one already transferred.
+set tp_base 2.5
+set shields {SHIELD0 SHIELD1 SHIELD2 SHIELD3 SHIELD4}
+foreach net {TP0 TN0 SHIELD0 TP1 TN1 SHIELD1 TP2 TN2 SHIELD2 TP3 TN3 SHIELD3 SP SN SHIELD4
+        OUTN OUTP} i {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {
     track $net [expr {$tp_base - 0.8 * $i}]
 }
 
@@ -247,7 +251,7 @@ for {set k -5} {$k <= 5} {incr k} {
     for {set r -1} {$r <= 2} {incr r} {place $unit [ux $k] [uy $r]}
 }
 
-set drop_y -0.8
+set drop_y 3.2
 foreach {k r top bottom} $units {
     set x [ux $k]
     set y [uy $r]
@@ -278,13 +282,23 @@ foreach {k r top bottom} $units {
         hwire metal4 $y [expr {$x + $side * 4.35}] [expr {$x + $side * 5.75}]
         m4_to_track $bottom [expr {$x + $side * 5.75}] $y
     } elseif {$r == 0} {
+        # over its own top-plate lane, which ends below, and away from the next unit's
         via 4 [expr {$x + $out * 4.35}] $y
-        hwire metal4 $y [expr {$x + $out * 4.35}] [expr {$x + $out * 5.75}]
-        m4_to_track $bottom [expr {$x + $out * 5.75}] $y
+        hwire metal4 $y [expr {$x + $out * 4.35}] [expr {$x + $out * 5.15}]
+        m4_to_track $bottom [expr {$x + $out * 5.15}] $y
     } else {
         via 4 $x [expr {$y + 4.35}]
         m4_to_track $bottom $x [expr {$y + 4.35}]
     }
+}
+
+# shields between the top-plate lanes of two columns that share a gap, tied down to the
+# dummy row's M5 strap; the gaps next to the axis hold SP or SN, which do not float
+foreach k {-4 -3 -2 1 2 3} {
+    set x [expr {[ux $k] + 5.75}]
+    vwire metal3 $x [expr {[uy 1] - $half_plate - 1.1}] [expr {$drop_y + 0.9}]
+    via 3 $x [uy -1] 0.4
+    via 4 $x [uy -1] 0.4
 }
 
 # dummy ring: both plates strapped together on M5 and TM1, and to VSS at both corners
@@ -312,7 +326,7 @@ foreach k {-5 5} {
 set dummy_tie {}
 foreach side {-1 1} {
     set x [expr {[ux [expr {5 * $side}]] + $side * 4.35}]
-    via 4 $x [uy -1]
+    via 4 $x [uy -1] 0.4
     lappend dummy_tie $x [uy -1]
 }
 
@@ -356,6 +370,14 @@ foreach o {-1 1} side {P N} {
 
 foreach {x y} $dummy_tie {
     m4_to_track VSS $x $y
+}
+
+# shields tied to the dummy ring's VSS straps where those cross them
+foreach net $shields {
+    foreach {x y} $dummy_tie {
+        via 3 $x $track_y($net)
+        reach $net $x
+    }
 }
 
 # ==========================================================================================

@@ -9,8 +9,10 @@ SEQ_BENCH     := tb/seq/sequencer_model.sv tb/seq/sequencer_tb.sv
 STDCELL       := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_LIB   := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+STDCELL_VLOG  := $(STDCELL)/verilog/sg13g2_udp.v $(STDCELL)/verilog/sg13g2_stdcell.v
+COSIM_TOP     := spice/sequencer_cosim.v
 
-.PHONY: seq-bench seq-netlist seq-unit
+.PHONY: seq-bench seq-netlist seq-cosim seq-unit
 
 # ---- logic testbench ----------------------------------------------------------------------
 # Only the three figures reach stdout. A bench that stops early prints fewer and fails.
@@ -26,7 +28,7 @@ $(SEQ_BUILD)/sequencer_tb.vvp: $(SEQ_RTL) $(SEQ_BENCH)
 	@iverilog -g2012 -s sequencer_tb -o $@ $^
 
 # ---- synthesis and SPICE netlist ----------------------------------------------------------
-seq-netlist: $(SEQ_BUILD)/sequencer.spice
+seq-netlist: $(SEQ_BUILD)/sequencer.spice $(SEQ_BUILD)/sequencer_cosim.vvp
 
 $(SEQ_BUILD)/sequencer.v: $(SEQ_RTL) scripts/seq_synth.tcl scripts/sg13g2_set_dff_map.v
 	@mkdir -p $(SEQ_BUILD)
@@ -36,6 +38,20 @@ $(SEQ_BUILD)/sequencer.v: $(SEQ_RTL) scripts/seq_synth.tcl scripts/sg13g2_set_df
 
 $(SEQ_BUILD)/sequencer.spice: $(SEQ_BUILD)/sequencer.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< --cells $(STDCELL_SPICE) --liberty $(STDCELL_LIB) -o $@
+
+# ---- gate netlist for d_cosim -------------------------------------------------------------
+# Without a timescale ahead of the netlist Icarus runs it in 1 s units, and its outputs never
+# change within a run of microseconds. The kit's models print 'sorry: ifnone with an
+# edge-sensitive path' for every flop, which is harmless and filtered out.
+seq-cosim: $(SEQ_BUILD)/sequencer_cosim.vvp
+
+$(SEQ_BUILD)/timescale.v:
+	@mkdir -p $(SEQ_BUILD)
+	@printf '`timescale 1ns/1ps\n' > $@
+
+$(SEQ_BUILD)/sequencer_cosim.vvp: $(SEQ_BUILD)/timescale.v $(COSIM_TOP) $(SEQ_BUILD)/sequencer.v
+	set -o pipefail; iverilog -g2012 -DFUNCTIONAL -s sequencer_cosim -o $@ $^ $(STDCELL_VLOG) 2>&1 | \
+	    { grep -v 'sorry: ifnone with an edge-sensitive path' || true; }
 
 # ---- converter tests ----------------------------------------------------------------------
 seq-unit:

@@ -6,8 +6,11 @@
 Every kind first checks that the operating point converged; `op` does only that.
 
 A deck writes one line per reading, for example `sample 3 40000 0.3521`
-(index, injected electrons, differential output in volts) or
-`step 2 -1.2e-4 3.1e-3` (placement, differential and single-ended change in volts).
+(index, injected electrons, differential output in volts),
+`step 2 -1.2e-4 3.1e-3` (placement, differential and single-ended change in volts) or
+`rail vdda 3.3 -5.1e-4` (supply, its voltage and the average current of its source).
+`frame-cells` is the frame with the transistor-level sequencer, which has no known flag, and
+`compare` gives the largest output difference between two frame logs.
 Every post-processing step fails loudly on a missing, short or garbled log.
 """
 
@@ -20,6 +23,9 @@ from pathlib import Path
 FULL_SCALE_E = 60000
 GAIN_WINDOW_UV = (6.0, 12.0)
 NULL_LIMIT_MV = 0.03
+RAILS = ("vdda", "vddd")
+# an unknown shorter than this share of a tick is taken as integration noise
+SPAN_TOLERANCE = 1e-3
 
 
 class MeasureError(Exception):
@@ -55,6 +61,20 @@ def samples(text, expected):
         raise MeasureError(f"expected samples 0 to {expected - 1}, found {sorted(indices)}")
     rows.sort(key=lambda row: row[0])
     return [row[1] for row in rows], [row[2] for row in rows]
+
+
+def printed(text, name):
+    """the one value that ngspice printed as `name = value`"""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise MeasureError(f"expected one '{name} = value' line, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"'{name}' is not a number: {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"'{name}' is not finite")
+    return value
 
 
 def operating_point(text):
@@ -103,6 +123,13 @@ def frame_figures(x, y, full_scale=FULL_SCALE_E, window=GAIN_WINDOW_UV):
     }
 
 
+def unknown_ticks(span):
+    """ticks with an unknown control, from the low time of the known flag in ticks"""
+    if span < -SPAN_TOLERANCE:
+        raise MeasureError(f"the known flag is high for longer than the run ({span:.4g} ticks short)")
+    return max(0, math.ceil(span - SPAN_TOLERANCE))
+
+
 def inl_figures(x, y):
     slope, offset = end_points(x, y)
     span = abs(slope) * (max(x) - min(x))
@@ -134,6 +161,42 @@ def supply_figures(text):
     }
 
 
+def power_figures(text):
+    """power drawn from each rail; a source that delivers power shows a negative current"""
+    rails = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0] != "rail":
+            continue
+        if len(words) != 4 or words[1] not in RAILS:
+            raise MeasureError(f"line {number}: expected 'rail vdda|vddd VOLTS AMPS': {line!r}")
+        if words[1] in rails:
+            raise MeasureError(f"line {number}: rail {words[1]} given twice")
+        try:
+            volts, amps = float(words[2]), float(words[3])
+        except ValueError:
+            raise MeasureError(f"line {number}: not a number in {line!r}") from None
+        if not (math.isfinite(volts) and math.isfinite(amps)):
+            raise MeasureError(f"line {number}: value is not finite in {line!r}")
+        if volts <= 0 or amps > 0:
+            raise MeasureError(f"line {number}: rail {words[1]} takes power instead of giving it: {line!r}")
+        rails[words[1]] = -volts * amps
+    if sorted(rails) != sorted(RAILS):
+        raise MeasureError(f"expected rails {', '.join(RAILS)}, found {', '.join(sorted(rails)) or 'none'}")
+    return {"power_mw": sum(rails.values()) * 1e3}
+
+
+def largest_difference(first, second):
+    """largest output difference between two reads of the same frame, and its pixel"""
+    charges_a, outputs_a = first
+    charges_b, outputs_b = second
+    if charges_a != charges_b:
+        raise MeasureError("the two frames carry different charges")
+    differences = [abs(a - b) for a, b in zip(outputs_a, outputs_b)]
+    worst = max(range(len(differences)), key=differences.__getitem__)
+    return {"largest_difference_mv": differences[worst] * 1e3, "worst_pixel": worst}
+
+
 def settle_error_pct(start, early, final):
     """error at the early instant against the final value, as a share of the step"""
     if final == start:
@@ -158,9 +221,12 @@ def log_text(argument):
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("frame", "inl", "supply", "settle", "op"):
-        print("usage: measure.py frame|inl|supply|settle|op [LOG]", file=sys.stderr)
+    kinds = ("frame", "frame-cells", "power", "inl", "supply", "settle", "op", "compare")
+    if len(argv) < 2 or argv[1] not in kinds or argv[1] == "compare" and len(argv) != 4:
+        print("usage: measure.py frame|frame-cells|power|inl|supply|settle|op [LOG]\n"
+              "       measure.py compare LOG LOG", file=sys.stderr)
         return 2
+    failure = None
     try:
         text = log_text(argv[2] if len(argv) > 2 else None)
         operating_point(text)
@@ -168,6 +234,17 @@ def main(argv):
             figures = {}
         elif argv[1] == "frame":
             figures = frame_figures(*samples(text, 16))
+            figures["unknown_ticks"] = unknown_ticks(printed(text, "unknown_span"))
+            if figures["unknown_ticks"]:
+                failure = f"a control was unknown in {figures['unknown_ticks']} ticks after reset"
+        elif argv[1] == "frame-cells":
+            figures = frame_figures(*samples(text, 16))
+        elif argv[1] == "compare":
+            other = log_text(argv[3])
+            operating_point(other)
+            figures = largest_difference(samples(text, 16), samples(other, 16))
+        elif argv[1] == "power":
+            figures = power_figures(text)
         elif argv[1] == "inl":
             figures = inl_figures(*samples(text, 7))
         elif argv[1] == "supply":
@@ -179,6 +256,9 @@ def main(argv):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if failure:
+        print(f"measure.py {argv[1]}: {failure}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -16,8 +16,8 @@ import measure  # noqa: E402
 CHARGES = [60000, 0, 28000, 44000, 8000, 52000, 20000, 36000, 56000, 4000, 40000, 12000, 24000, 48000, 16000, 32000]
 
 
-def frame_log(gain, offset=0.004, bump=None, drop=None):
-    lines = ["power_mw = 2.1"]
+def frame_log(gain, offset=0.004, bump=None, drop=None, unknown="0.000000e+00"):
+    lines = [] if unknown is None else [f"unknown_span = {unknown}"]
     for pixel, charge in enumerate(CHARGES):
         if pixel == drop:
             continue
@@ -81,6 +81,154 @@ def test_frame_prints_figures(tmp_path):
     assert result.returncode == 0
     assert "pixels_ok = 16" in result.stdout
     assert "cg_fit_uv = 8" in result.stdout
+
+
+# ---- unknown controls in the frame --------------------------------------------------------
+@pytest.mark.parametrize("span, ticks", [(0.0, 0), (-2e-9, 0), (4e-4, 0), (0.3, 1), (1.0, 1), (2.0, 2), (12.4, 13)])
+def test_unknown_ticks_from_span(span, ticks):
+    assert measure.unknown_ticks(span) == ticks
+
+
+def test_known_flag_longer_than_run_fails():
+    with pytest.raises(measure.MeasureError, match="longer than the run"):
+        measure.unknown_ticks(-0.5)
+
+
+def test_frame_clean_controls_print_zero(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(frame_log(9e-6))
+    result = run("frame", path)
+    assert result.returncode == 0
+    assert "unknown_ticks = 0" in result.stdout
+
+
+def test_frame_with_unknown_ticks_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(frame_log(9e-6, unknown="2.000000e+00"))
+    result = run("frame", path)
+    assert result.returncode != 0
+    assert "unknown_ticks = 2" in result.stdout
+    assert "unknown in 2 ticks" in result.stderr
+
+
+def test_frame_without_unknown_span_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(frame_log(9e-6, unknown=None))
+    result = run("frame", path)
+    assert result.returncode != 0 and "unknown_span" in result.stderr
+
+
+@pytest.mark.parametrize("value", ["nan", "failed", "1.0 extra"])
+def test_frame_garbled_unknown_span_fails(tmp_path, value):
+    path = tmp_path / "run.log"
+    path.write_text(frame_log(9e-6, unknown=value))
+    assert run("frame", path).returncode != 0
+
+
+def test_frame_unknown_span_twice_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(frame_log(9e-6) + "unknown_span = 0\n")
+    assert run("frame", path).returncode != 0
+
+
+def test_frame_cells_needs_no_known_flag(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(frame_log(9e-6, unknown=None))
+    result = run("frame-cells", path)
+    assert result.returncode == 0
+    assert "pixels_ok = 16" in result.stdout and "unknown_ticks" not in result.stdout
+
+
+# ---- power ----------------------------------------------------------------------------------
+def test_power_case():
+    # 3.3 V at 0.5 mA and 1.2 V at 0.1 mA
+    figures = measure.power_figures((CASES / "power_row.log").read_text())
+    assert figures["power_mw"] == pytest.approx(1.77, rel=1e-6)
+
+
+def test_power_prints_figure():
+    result = run("power", CASES / "power_row.log")
+    assert result.returncode == 0
+    assert result.stdout == "power_mw = 1.77\n"
+
+
+def test_power_of_each_rail_counts():
+    only_logic = "rail vdda 3.3 -0.0\nrail vddd 1.2 -2.5e-4\n"
+    assert measure.power_figures(only_logic)["power_mw"] == pytest.approx(0.3)
+    only_analog = "rail vddd 1.2 -0.0\nrail vdda 3.0 -6.0e-4\n"
+    assert measure.power_figures(only_analog)["power_mw"] == pytest.approx(1.8)
+
+
+def test_power_with_sinking_source_fails():
+    text = (CASES / "power_row.log").read_text().replace("rail vdda 3.3 -5.0", "rail vdda 3.3 5.0")
+    with pytest.raises(measure.MeasureError, match="takes power"):
+        measure.power_figures(text)
+
+
+def test_power_missing_rail_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("\n".join(line for line in (CASES / "power_row.log").read_text().splitlines()
+                              if not line.startswith("rail vddd")))
+    result = run("power", path)
+    assert result.returncode != 0 and "expected rails" in result.stderr
+
+
+@pytest.mark.parametrize("line", ["rail vdda 3.3", "rail vdda 3.3 -5e-4 x", "rail vdda 3.3 nan",
+                                  "rail vdda 3.3 failed", "rail vddx 3.3 -5e-4", "rail vddd 1.2 -1e-4"])
+def test_power_garbled_rail_fails(line):
+    text = (CASES / "power_row.log").read_text() + line + "\n"
+    with pytest.raises(measure.MeasureError):
+        measure.power_figures(text)
+
+
+def test_power_transient_operating_point_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("Note: Transient op started\n" + (CASES / "power_row.log").read_text())
+    assert run("power", path).returncode != 0
+
+
+# ---- frame against frame ------------------------------------------------------------------
+def test_compare_largest_difference_in_both_orders():
+    plain = measure.samples(frame_log(9e-6), 16)
+    shifted = measure.samples(frame_log(9e-6, bump=(5, -0.0021)), 16)
+    forward = measure.largest_difference(plain, shifted)
+    backward = measure.largest_difference(shifted, plain)
+    for figures in (forward, backward):
+        assert figures["largest_difference_mv"] == pytest.approx(2.1, rel=1e-6)
+        assert figures["worst_pixel"] == 5
+
+
+def test_compare_picks_the_worst_pixel():
+    base = measure.samples(frame_log(9e-6), 16)
+    small = measure.samples(frame_log(9e-6, bump=(2, 0.0005)), 16)
+    wide = measure.samples(frame_log(9e-6, bump=(14, 0.0030)), 16)
+    assert measure.largest_difference(small, wide)["worst_pixel"] == 14
+    assert measure.largest_difference(base, small)["largest_difference_mv"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_compare_runs_on_two_logs(tmp_path):
+    first, second = tmp_path / "cosim.log", tmp_path / "cells.log"
+    first.write_text(frame_log(9e-6))
+    second.write_text(frame_log(9e-6, offset=0.005))
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), "compare", str(first), str(second)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert "largest_difference_mv = 1" in result.stdout
+
+
+def test_compare_with_missing_pixel_fails(tmp_path):
+    first, second = tmp_path / "cosim.log", tmp_path / "cells.log"
+    first.write_text(frame_log(9e-6))
+    second.write_text(frame_log(9e-6, drop=3))
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "measure.py"), "compare", str(first), str(second)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_compare_needs_two_logs(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(frame_log(9e-6))
+    assert run("compare", path).returncode == 2
 
 
 # ---- integral nonlinearity ------------------------------------------------------------------

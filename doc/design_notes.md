@@ -125,31 +125,136 @@ AC run that gives the conversion gain.
 `signoff run` on every signoff/*.toml, the included kreadcolumn.limits.toml among them. The
 Makefile now filters out *.limits.toml.
 
+**4.6 Start-up bench passed with the start-up device removed.** With XMS1 of the bias cell
+left out, the old bench read 0.29 us at tt, because the VDDA ramp pushed charge into the
+core and started it. Two kit devices driven by the bench (an NMOS on VBN and a PMOS on the
+bias cell's PG node) now hold the core at zero current until VDDA passes 90 %, then release
+it with a 10 ns edge whose kick points towards zero current. A nodeset was not used, because
+it acts only on the operating point at time 0. With the device removed the bench reads
+14 us, the whole window after release, at all three corners (scratch runs of a patched
+copy, the planted fault startup_removed). The bias now carries the pixel array, the five
+sinks and sc_amp instead of a controlled-source follower.
+
+**4.7 Noise bench held a floating node once CMC became a port.** The noise bench held
+xamp.cmc, which no longer existed inside sc_amp once CMC became a port, so its holder hung
+on a new floating node and the operating point fell back to a transient one at tt. The
+holder now reaches the channel's own CMC. At fast_hot the gain run failed its operating
+point with 1 Gohm on CMC, so CMC keeps 10 Mohm there, which moves the tt gain by less than
+1e-5.
+
 ## 5. Recorded runs outside the locked rows
 
-**5.1 Over-range (make overrange, schematic, tt).** Row 0 is read five times with the
-product's row schedule. Read 1 is the reference (30 ke- on pixel 0,0 and 10 ke- on its
-neighbour in column 1), reads 2 and 3 put 200 ke- and 2 Me- on pixel 0,0, and read 4
-repeats the reference. The table below gives the errors against read 1 as a share of full
-scale (twice the 30 ke- output). The run was made at tt only; the other corners are not run
-yet.
+**5.1 Over-range (make overrange).** Row 0 is read five times with the product's row
+schedule. Read 1 is the reference (30 ke- on pixel 0,0 and 10 ke- on its neighbour in
+column 1), reads 2 and 3 put 200 ke- and 2 Me- on pixel 0,0, and read 4 repeats the
+reference. The table below gives the errors against read 1 as a share of full scale (twice
+the 30 ke- output), from `make overrange` (runs/recorded.toml, extracted sc_amp, after the
+bias change of item 6.4). The project's own row overrange_recovery holds them to 1 % FS.
 
-| Reading                        | Error, % FS |
-|--------------------------------|-------------|
-| neighbour after 200 ke-        | 0.048       |
-| neighbour after 2 Me-          | 0.035       |
-| pixel 0,0 in the next read     | 0.004       |
-| neighbour in the next read     | 0.009       |
+| Reading                        | tt    | slow_cold | fast_hot |
+|--------------------------------|-------|-----------|----------|
+| neighbour after 200 ke-        | 0.686 | 0.866     | 0.530    |
+| neighbour after 2 Me-          | 0.666 | 0.854     | 0.514    |
+| pixel 0,0 in the next read     | 0.009 | 0.020     | 0.001    |
+| neighbour in the next read     | 0.021 | 0.013     | 0.017    |
+| pixel node, lowest (V)         | 1.21  | 0.98      | 1.44     |
+| column 0, lowest (V)           | 0.38  | 0.16      | 0.61     |
 
-The pixel node fell to 1.21 V and column 0 to 0.38 V with 2 Me-, so the clamp holds the
-node about 0.2 V below the 1.4 V the plan aimed at (item 1.2).
+On the schematic the neighbour's error was 0.035 to 0.048 % at tt and 0.022 to 0.045 % at
+the other corners (the same bench before sc_amp was drawn). The extracted cell couples
+COL0 to TN1, the dark twin's top plate of column 1, with 0.27 fF, where the top-plate bus
+passes under the column lines. Over-range swings column 0 by about 1.2 V between its
+samples, and 0.27 fF against the 215 fF of a floating top plate gives about 1.5 mV there,
+or 3 mV at the output. Scratch copies of the slow_cold run with the bias change undone gave
+0.96 % and 0.85 %, so the bias change does not cause it. A full-scale pixel couples about
+0.13 % FS into its neighbour the same way. Shielding the column lines from the top-plate
+bus is an open item.
+
+The clamp holds the node at 0.98 V at slow_cold and 1.44 V at fast_hot instead of 1.4 V
+(item 1.2). No device then sees more than VDDA across it, and the next read recovers within
+0.02 % FS, so the clamp level stays an open plan item and not a failure.
 
 **5.2 Level shifter crossing (make shifter-crossing, schematic).** At VDDD 1.08 V, VDDA
 3.6 V, hv and lv sf devices and 0 C, OUT rises in 0.56 ns and falls in 0.70 ns, and OUTB
 rises in 0.61 ns and falls in 0.65 ns, against the 5 ns budget. The shifter draws 3 pA from
 VDDA with its input high or low.
 
-## 6. Run times and CI
+**5.3 Crossings (make crossings).** Each block's shortest bench was run once at each
+crossing that the specification's ranges allow and its three corners miss: gain (pixel and
+sink), settle (amplifier and switches), stab (both loops), startup (bias) and supply (the
+twins, nominal devices, no mismatch). The runs used runs/recorded.toml, the extracted
+sc_amp and the bias of item 6.4, and took 36.7 CPU-min. The table below gives the figures
+against the specification's limits. Every figure is met, so no block needed mending there.
+
+| Crossing     | Process, res/cap | VDDA, VDDD, temp  | Gain uV/e- | PHI1 % | PHI2 %  | PM DM/CM deg | Start us | Step mV |
+|--------------|------------------|-------------------|------------|--------|---------|--------------|----------|---------|
+| ss_hot       | ss, wcs          | 3.0, 1.08, 70 C   | 7.73       | 0.019  | 0.0035  | 82.9 / 82.1  | 0.57     | 0.117   |
+| ff_hot_low   | ff, bcs          | 3.0, 1.08, 70 C   | 9.01       | 0.050  | 0.0013  | 81.4 / 83.2  | 0.39     | 0.209   |
+| ff_cold_high | ff, bcs          | 3.6, 1.32, 0 C    | 9.40       | 0.021  | 0.0013  | 81.3 / 83.3  | 0.38     | 0.242   |
+| sf_cold      | sf, typ          | 3.0, 1.08, 0 C    | 8.48       | 0.037  | 0.0016  | 82.1 / 82.9  | 0.52     | 0.188   |
+| sf_hot       | sf, typ          | 3.0, 1.08, 70 C   | 8.30       | 0.035  | 0.0014  | 82.2 / 82.5  | 0.49     | 0.159   |
+| fs_cold      | fs, typ          | 3.0, 1.08, 0 C    | 8.53       | 0.032  | 0.0016  | 82.3 / 83.2  | 0.50     | 0.158   |
+| fs_hot       | fs, typ          | 3.0, 1.08, 70 C   | 8.35       | 0.032  | 0.0014  | 82.3 / 82.7  | 0.46     | 0.142   |
+| ss_bcs       | ss, bcs          | 3.3, 1.2, 27 C    | 9.11       | 0.036  | 0.0011  | 81.5 / 82.6  | 0.41     | 0.184   |
+| ff_wcs       | ff, wcs          | 3.3, 1.2, 27 C    | 8.04       | 0.033  | 0.0019  | 82.6 / 82.7  | 0.53     | 0.163   |
+
+Each supply run's null read stayed below 0.0001 mV. The level shifter's own crossing is
+item 5.2.
+
+**5.4 Mismatch at tt (make mismatch).** The gain bench was run with 30 fixed-seed
+mismatch samples at tt (runs/mismatch.toml, extracted sc_amp, bias of item 6.4, 26.6
+CPU-min). The table below gives the conversion gain and the differential output at 0 e-,
+which is the dark level that the next stage must accept.
+
+| Figure                     | Mean      | Sigma    | Lowest    | Highest   |
+|----------------------------|-----------|----------|-----------|-----------|
+| conversion gain, uV/e-     | 8.540     | 0.025    | 8.490     | 8.586     |
+| output at 0 e-, mV         | -14.0     | 2.5      | -19.3     | -9.3      |
+
+Most of the offset at 0 e- is systematic (-14 mV mean against a 2.5 mV spread), and its
+source was not separated by a run. The next stage must accept -19 mV to -9 mV at tt.
+
+## 6. Drawn amplifier
+
+**6.1 The kit generator's guard ring fails the pSD rules.** The Magic generator's guard ring
+puts its implant too close to the gate ends (pSD.i1 and pSD.j1 of the kit's deck). The
+script draws its own tap strip 0.6 um under each device row and one well per row instead.
+
+**6.2 Joined gates left an M2 spacing error.** Joining the gates of a generator device with
+full drain and source via coverage put two M2 shapes too close. The via coverage is set
+below 100 %.
+
+**6.3 Conversion gain 4.9 % lower on the extracted amplifier.** At tt the gain bench gives
+8.55 uV/e- with the extracted sc_amp against 8.99 uV/e- on the schematic. The summing
+nodes carry 45.6 fF (SP) and 43.8 fF (SN) of wiring against the 20 fF estimated, and the
+top-plate bus under the array runs beside the output lines. The coupling is thought to add
+to Cf, which the drop fits; it was not separated by a run. Both sides carry it alike, so
+the twins still match within 1.5 fF.
+
+**6.4 amp_settle missed at slow_cold.** The first run of the drawn amplifier alone gave
+0.105 % at slow_cold and 0 C against 0.1 %, with PHI1 the worse phase. At 80 ns the held
+error was 283 uV, of which 272 uV was COL0 less COLD and only 10 uV SP less SN. The output
+common mode was still falling at 0.185 mV/ns, and through 2 kohm the dark column's four Cs
+twins (800 fF) draw four times column 0's current, which gives about 0.22 mV. Two things
+kept the common mode moving: VBNC was not decoupled, so the fold-node step kicked it
+through the cascode gates (+23 mV, back after 80 to 100 ns), and the CMFB integrator wound
+up on the common-mode dip while PHIR was closed. The attempts below were scratch runs of
+copies of the bench at slow_cold, then signoff runs of the kept ones.
+
+| Attempt | Change                                 | Worst amp_settle | Outcome |
+|---------|----------------------------------------|------------------|---------|
+| 1       | VBCM current alone (0.25, 1 or 2 IU)   | 0.068 to 0.096 % | not kept alone |
+| 2       | 2 pF cap_cmim on VBNC                  | 0.073 %          | passes; a VBPC bypass changed nothing |
+| 3       | 2 pF on VBNC, VBCM at IU/4             | 0.047 %          | rejected: the channel's settle_phi1 rose to 0.087 % at slow_cold, 70 C |
+| 4       | 4 pF on VBNC, VBCM at 1.5 IU           | 0.066 %          | rejected: the start-up bench stopped with 'timestep too small' at fast_hot |
+| 5       | 2 pF on VBNC, VBCM at 1.5 IU           | 0.071 %          | kept |
+
+With attempt 5, `signoff run signoff/sc_amp.toml` passed, and the channel's stab, settle,
+gain and start-up rows held at the three corners. PHI1 settling in the channel moved from
+0.040 % to 0.024 % at its worst, but at tt and 0 C from 0.0004 % to 0.017 %. Start-up at
+fast_hot went from 0.22 us to 0.36 us, because the VBNC capacitor delays the sinks.
+
+## 7. Run times and CI
 
 Run ci2 is `bash .ci/run` in a clean clone of main with an empty HOME, on the 8-core machine
 of this project, started at 22:44 on 2026-12-22 while one more frame run shared the
@@ -167,7 +272,7 @@ machine. The table below gives the wall time of each bench's ngspice runs in it.
 | seq     | 1    | 2 s      | 2 s      |
 | frame   | 3    | 64 min   | 74 min   |
 
-**6.1 The frame bench overruns its 15-minute target.** `make typical` (the frame bench at tt,
+**7.1 The frame bench overruns its 15-minute target.** `make typical` (the frame bench at tt,
 beside CI's runs) took 66.9 min, against the plan's 15 minutes a
 corner. The sequencer's 1,406 transistors need about 570 CPU s per simulated microsecond,
 because every clock edge every 7.8 ns forces short time steps through all of them, and the
