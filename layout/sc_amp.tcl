@@ -372,6 +372,13 @@ foreach {x y} $dummy_tie {
     m4_to_track VSS $x $y
 }
 
+# Every column's CS pair runs the whole width, so each pair has the same length, load and
+# neighbours and its switches see the same edges; a short track for CS0 and a long one for
+# CS3 left each column with its own charge injection.
+foreach net {CS0 CSB0 CS1 CSB1 CS2 CSB2 CS3 CSB3} {
+    foreach {x y} $dummy_tie {reach $net $x}
+}
+
 # shields tied to the dummy ring's VSS straps where those cross them
 foreach net $shields {
     foreach {x y} $dummy_tie {

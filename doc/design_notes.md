@@ -254,6 +254,35 @@ gain and start-up rows held at the three corners. PHI1 settling in the channel m
 0.040 % to 0.024 % at its worst, but at tt and 0 C from 0.0004 % to 0.017 %. Start-up at
 fast_hot went from 0.22 us to 0.36 us, because the VBNC capacitor delays the sinks.
 
+**6.5 The frame misses on the extracted amplifier.** With sc_amp simulated as its
+extraction, the frame bench read 8 of 16 pixels at tt (fitted INL 1.58 % FS), 12 at
+slow_cold and 7 at fast_hot, while gain, settling, stability and start-up held and the
+frame on the schematic read all 16. The transistor-level sequencer gave the same 8 pixels
+(make frame-cells), so the co-simulation is not the cause. The residue of each pixel
+against the fitted line is set by its column, not its charge: +1.5, +0.2, -0.3 and
+-1.4 % FS for columns 0 to 3 at tt. A fit with a carry term and a column-0 offset reads a
+carry of 0.76 % of the previous column's output and a column-0 offset of 12.5 mV. Scratch
+copies of the tt run with groups of the extraction's coupling capacitors deleted gave the
+figures below.
+
+| Couplings deleted                        | Fitted INL, % FS | Carry, % | Column-0 offset, mV |
+|------------------------------------------|------------------|----------|---------------------|
+| none (layout with the top-plate shields) | 1.58             | 0.76     | 12.5                |
+| every coupling inside sc_amp             | 0.48             | 0.20     | 4.0                 |
+| those of the CS and CSB lines            | 0.88             | 0.38     | 6.1                 |
+| those of top plates, PHIR, CMFB, OTA, columns or biases, one group at a time | 1.52 to 1.81 | | |
+
+The CS and CSB tracks ran only as far as their own switches, so CS0 was short and CS3
+long, and each pair had its own load and neighbours. Every CS pair now runs the whole
+width, which gives each pair 10.2 to 10.5 fF to its neighbours. The frame then read 12 of
+16 pixels at tt (fitted INL 1.30 % FS, carry 0.37 %, column-0 offset 9.7 mV). The
+grounded shields between the top-plate pairs (section 5.1) did not change the frame.
+The remaining carry points at an incomplete Cf reset in the 3-tick PHIR slot with the
+extracted loads, and the column-0 offset at the first transfer of a row, but neither was
+separated by a run. The channel's rows therefore still simulate the schematic sc_amp, with
+wire loads taken from the extraction (45 fF on SP and SN, 25 fF on each top plate, 40 fF
+on each output and 60 fF on CMI), and the extracted channel stays an open item.
+
 ## 7. Run times and CI
 
 Run ci2 is `bash .ci/run` in a clean clone of main with an empty HOME, on the 8-core machine
