@@ -169,7 +169,7 @@ says.
      - The PHIR kT/C was taken on Cf alone, about 2.9 times too small.
      - minor
      - The term is kT (Cf + C_sum) / Cf^2 a side, with C_sum from the bench's own AC run
-       (186 fF at tt on the schematic).
+       (186 fF at tt with the first wire-load estimates).
      - noise bench (noise_e), estimate.
    * - DR-19
      - The supply figure is set by one placement (the edge 5 ns before PHI2 ends), which
@@ -244,3 +244,12 @@ above, and none eases a limit.
        designing), and the column stays above 0.1 V. A threshold-tracking VAB is an open
        item.
      - over-range run (make overrange), recorded in doc/design_notes.md.
+   * - B-3
+     - With the extracted sc_amp the frame reads 12 of 16 pixels at tt (column offsets and a
+       0.37 % carry from the previous column), although every short row holds on it.
+     - serious
+     - The channel's rows simulate the schematic sc_amp, with wire loads taken from the
+       extraction, and the drawn cell is signed off alone; the extracted channel is an open
+       item.
+     - signoff/sc_amp.toml (DRC, LVS, amp_settle on the extraction); signoff/pending
+       (sc_amp_extracted_channel); design notes, item 6.5.

@@ -4,10 +4,14 @@
 # ------------------------------------------------------------------------------------------
 """Print the time of each bench of one or more signoff output folders.
 
-A run folder holds run.sp, written as the run starts, and run.log (and post.log), written
-until it ends, so the run's time is the newest file's mtime less run.sp's. ngspice runs on one
-thread, so this wall time is also the run's CPU time, whatever else the machine does.
+A deck's run folder holds run.sp, written as the run starts, and run.log (and post.log),
+written until it ends, so the run's time is the newest file's mtime less run.sp's. A command
+bench's folder holds command.log.cmd and command.log in the same way. ngspice runs on one
+thread, so a deck's wall time is also its CPU time, whatever else the machine does.
 """
+
+# start file and log of the two kinds of run folder
+RUN_FILES = (("run.sp", "run.log"), ("command.log.cmd", "command.log"))
 
 import argparse
 import json
@@ -16,12 +20,14 @@ from pathlib import Path
 
 
 def run_seconds(folder):
-    deck = folder / "run.sp"
-    log = folder / "run.log"
-    if not deck.is_file() or not log.is_file():
-        raise ValueError(f"{folder}: run.sp or run.log is missing")
+    for start_name, log_name in RUN_FILES:
+        start = folder / start_name
+        if start.is_file() and (folder / log_name).is_file():
+            break
+    else:
+        raise ValueError(f"{folder}: neither run.sp with run.log nor command.log.cmd with command.log")
     newest = max(path.stat().st_mtime for path in folder.iterdir() if path.is_file())
-    return newest - deck.stat().st_mtime
+    return newest - start.stat().st_mtime
 
 
 def bench_seconds(out_folder):
@@ -55,7 +61,7 @@ def main(argv=None):
             for name, seconds in check_seconds(folder).items():
                 print(f"  check {name:<12} {seconds:9.1f} s wall")
             for name, (runs, seconds) in bench_seconds(folder).items():
-                print(f"  bench {name:<12} {seconds / 60:9.2f} CPU-min in {runs} runs")
+                print(f"  bench {name:<12} {seconds / 60:9.2f} min in {runs} runs")
     except (OSError, ValueError, KeyError, json.JSONDecodeError) as error:
         print(f"bench_times: {error}", file=sys.stderr)
         return 1

@@ -35,6 +35,15 @@ def test_known_times(tmp_path):
     assert times["supply"] == (1, pytest.approx(100.0))
 
 
+def test_command_run(tmp_path):
+    folder = tmp_path / "seq"
+    folder.mkdir()
+    for name, stamp in (("command.log.cmd", 500), ("command.log", 503)):
+        (folder / name).write_text("x\n")
+        os.utime(folder / name, (stamp, stamp))
+    assert bench_times.run_seconds(folder) == pytest.approx(3.0)
+
+
 def test_end_is_newest_file(tmp_path):
     # run.log older than post.log: the later one ends the run
     make_run(tmp_path / "one", 10, 50)
@@ -49,7 +58,7 @@ def test_check_seconds(tmp_path):
 def test_report_prints(tmp_path, capsys):
     assert bench_times.main([str(make_out(tmp_path))]) == 0
     text = capsys.readouterr().out
-    assert "gain" in text and "1.20 CPU-min in 2 runs" in text
+    assert "gain" in text and "1.20 min in 2 runs" in text
 
 
 def test_missing_log_fails(tmp_path):

@@ -148,31 +148,32 @@ point with 1 Gohm on CMC, so CMC keeps 10 Mohm there, which moves the tt gain by
 schedule. Read 1 is the reference (30 ke- on pixel 0,0 and 10 ke- on its neighbour in
 column 1), reads 2 and 3 put 200 ke- and 2 Me- on pixel 0,0, and read 4 repeats the
 reference. The table below gives the errors against read 1 as a share of full scale (twice
-the 30 ke- output), from `make overrange` (runs/recorded.toml, extracted sc_amp, after the
-bias change of item 6.4). The project's own row overrange_recovery holds them to 1 % FS.
+the 30 ke- output), from `make overrange` (runs/recorded.toml) on the extracted sc_amp as
+finally drawn, with the bias of item 6.4. The project's own row overrange_recovery holds
+them to 1 % FS.
 
 | Reading                        | tt    | slow_cold | fast_hot |
 |--------------------------------|-------|-----------|----------|
-| neighbour after 200 ke-        | 0.686 | 0.866     | 0.530    |
-| neighbour after 2 Me-          | 0.666 | 0.854     | 0.514    |
-| pixel 0,0 in the next read     | 0.009 | 0.020     | 0.001    |
-| neighbour in the next read     | 0.021 | 0.013     | 0.017    |
+| neighbour after 200 ke-        | 0.093 | 0.126     | 0.045    |
+| neighbour after 2 Me-          | 0.088 | 0.133     | 0.042    |
+| pixel 0,0 in the next read     | 0.013 | 0.037     | 0.020    |
+| neighbour in the next read     | 0.001 | 0.005     | 0.002    |
 | pixel node, lowest (V)         | 1.21  | 0.98      | 1.44     |
 | column 0, lowest (V)           | 0.38  | 0.16      | 0.61     |
 
-On the schematic the neighbour's error was 0.035 to 0.048 % at tt and 0.022 to 0.045 % at
-the other corners (the same bench before sc_amp was drawn). The extracted cell couples
-COL0 to TN1, the dark twin's top plate of column 1, with 0.27 fF, where the top-plate bus
-passes under the column lines. Over-range swings column 0 by about 1.2 V between its
-samples, and 0.27 fF against the 215 fF of a floating top plate gives about 1.5 mV there,
-or 3 mV at the output. Scratch copies of the slow_cold run with the bias change undone gave
-0.96 % and 0.85 %, so the bias change does not cause it. A full-scale pixel couples about
-0.13 % FS into its neighbour the same way. Shielding the column lines from the top-plate
-bus is an open item.
+The first extracted layout gave 0.53 to 0.87 % for the neighbour. Its COL0 bottom-plate
+lane ran 0.6 um from the top-plate lane of TN1, the dark twin of column 1, with 0.27 fF
+between them. Over-range swings column 0 by about 1.2 V between its samples, and 0.27 fF
+against the 215 fF of a floating top plate gives about 1.5 mV there, or 3 mV at the output.
+Scratch copies of the slow_cold run with the bias change undone gave 0.96 % and 0.85 %, so
+the bias change did not cause it. Each row-0 bottom-plate lane now runs over its own unit's
+top-plate lane, which ends below it, 1.2 um from the next unit's lane, and grounded shields
+separate the top-plate pairs of different columns in the bus under the array. On the
+schematic the neighbour's error was 0.022 to 0.048 %.
 
 The clamp holds the node at 0.98 V at slow_cold and 1.44 V at fast_hot instead of 1.4 V
 (item 1.2). No device then sees more than VDDA across it, and the next read recovers within
-0.02 % FS, so the clamp level stays an open plan item and not a failure.
+0.04 % FS, so the clamp level stays an open plan item and not a failure.
 
 **5.2 Level shifter crossing (make shifter-crossing, schematic).** At VDDD 1.08 V, VDDA
 3.6 V, hv and lv sf devices and 0 C, OUT rises in 0.56 ns and falls in 0.70 ns, and OUTB
@@ -182,8 +183,9 @@ VDDA with its input high or low.
 **5.3 Crossings (make crossings).** Each block's shortest bench was run once at each
 crossing that the specification's ranges allow and its three corners miss: gain (pixel and
 sink), settle (amplifier and switches), stab (both loops), startup (bias) and supply (the
-twins, nominal devices, no mismatch). The runs used runs/recorded.toml, the extracted
-sc_amp and the bias of item 6.4, and took 36.7 CPU-min. The table below gives the figures
+twins, nominal devices, no mismatch). The runs used runs/recorded.toml, the bias of item
+6.4 and the extracted sc_amp as first drawn, before the shields and the full-width CS
+tracks of items 5.1 and 6.5, and took 36.7 CPU-min. The table below gives the figures
 against the specification's limits. Every figure is met, so no block needed mending there.
 
 | Crossing     | Process, res/cap | VDDA, VDDD, temp  | Gain uV/e- | PHI1 % | PHI2 %  | PM DM/CM deg | Start us | Step mV |
@@ -202,8 +204,8 @@ Each supply run's null read stayed below 0.0001 mV. The level shifter's own cros
 item 5.2.
 
 **5.4 Mismatch at tt (make mismatch).** The gain bench was run with 30 fixed-seed
-mismatch samples at tt (runs/mismatch.toml, extracted sc_amp, bias of item 6.4, 26.6
-CPU-min). The table below gives the conversion gain and the differential output at 0 e-,
+mismatch samples at tt (runs/mismatch.toml, bias of item 6.4, extracted sc_amp as first
+drawn, 26.6 CPU-min). The table below gives the conversion gain and the differential output at 0 e-,
 which is the dark level that the next stage must accept.
 
 | Figure                     | Mean      | Sigma    | Lowest    | Highest   |
@@ -224,8 +226,8 @@ script draws its own tap strip 0.6 um under each device row and one well per row
 full drain and source via coverage put two M2 shapes too close. The via coverage is set
 below 100 %.
 
-**6.3 Conversion gain 4.9 % lower on the extracted amplifier.** At tt the gain bench gives
-8.55 uV/e- with the extracted sc_amp against 8.99 uV/e- on the schematic. The summing
+**6.3 Conversion gain 4.9 % lower on the extracted amplifier.** At tt the gain bench gave
+8.55 uV/e- with the first extracted sc_amp against 8.99 uV/e- on the schematic. The summing
 nodes carry 45.6 fF (SP) and 43.8 fF (SN) of wiring against the 20 fF estimated, and the
 top-plate bus under the array runs beside the output lines. The coupling is thought to add
 to Cf, which the drop fits; it was not separated by a run. Both sides carry it alike, so
@@ -276,7 +278,7 @@ The CS and CSB tracks ran only as far as their own switches, so CS0 was short an
 long, and each pair had its own load and neighbours. Every CS pair now runs the whole
 width, which gives each pair 10.2 to 10.5 fF to its neighbours. The frame then read 12 of
 16 pixels at tt (fitted INL 1.30 % FS, carry 0.37 %, column-0 offset 9.7 mV). The
-grounded shields between the top-plate pairs (section 5.1) did not change the frame.
+grounded shields between the top-plate pairs (item 5.1) did not change the frame.
 The remaining carry points at an incomplete Cf reset in the 3-tick PHIR slot with the
 extracted loads, and the column-0 offset at the first transfer of a row, but neither was
 separated by a run. The channel's rows therefore still simulate the schematic sc_amp, with
@@ -285,30 +287,65 @@ on each output and 60 fF on CMI), and the extracted channel stays an open item.
 
 ## 7. Run times and CI
 
-Run ci2 is `bash .ci/run` in a clean clone of main with an empty HOME, on the 8-core machine
-of this project, started at 22:44 on 2026-12-22 while one more frame run shared the
-machine. The table below gives the wall time of each bench's ngspice runs in it.
+Run ci3 is `bash .ci/run` in a clean clone of main with an empty HOME, on the 8-core machine
+of this project, started at 06:41 on 2026-12-23. For its first minutes three over-range runs
+shared the machine. It took 1,829 s of wall time and 154 CPU-min (user plus sys, from the
+shell's `times`), within the 180 CPU-min that lets a 2-core machine finish inside CI's 120
+minutes. It failed only at its last step: the bench-time report stopped on the sequencer's
+command bench, whose folder holds no run.sp, and it now reads command runs too. Both
+configurations gave their verdicts first (kreadcolumn OPEN with only the pending rows
+failing, sc_amp PASS). The table below gives each bench's time in it, from its run folders.
+A deck runs on one thread, so its time is its CPU time where the machine was not
+oversubscribed.
 
-| Bench   | Runs | Mean     | Longest  |
-|---------|------|----------|----------|
-| gain    | 3    | 1.5 min  | 1.9 min  |
-| inl     | 3    | 3.3 min  | 4.0 min  |
-| supply  | 36   | 4.9 min  | 9.0 min  |
-| noise   | 3    | 2.3 min  | 5.9 min  |
-| settle  | 6    | 0.9 min  | 1.1 min  |
-| stab    | 3    | 5 s      | 6 s      |
-| startup | 3    | 1.4 min  | 1.4 min  |
-| seq     | 1    | 2 s      | 2 s      |
-| frame   | 3    | 64 min   | 74 min   |
+| Bench   | Runs | Time, min | Mean a run, min |
+|---------|------|-----------|-----------------|
+| supply  | 36   | 108.4     | 3.0             |
+| power   | 1    | 14.9      | 14.9            |
+| frame   | 3    | 14.2      | 4.7             |
+| inl     | 3    | 5.5       | 1.8             |
+| gain    | 3    | 2.7       | 0.9             |
+| settle  | 6    | 2.6       | 0.4             |
+| amp     | 6    | 1.7       | 0.3             |
+| noise   | 3    | 0.8       | 0.3             |
+| startup | 3    | 0.8       | 0.3             |
+| stab    | 3    | 0.1       | 0.03            |
+| seq     | 1    | 0.01      | 0.01            |
 
-**7.1 The frame bench overruns its 15-minute target.** `make typical` (the frame bench at tt,
-beside CI's runs) took 66.9 min, against the plan's 15 minutes a
-corner. The sequencer's 1,406 transistors need about 570 CPU s per simulated microsecond,
-because every clock edge every 7.8 ns forces short time steps through all of them, and the
-frame needs about 4.7 us. A larger maximum step (3 ns) did not help much, reltol 1e-3
-stopped the transient early, and a shorter stimulus (release at 2 ticks, EXPOSE of about 8
-ticks, 280 ticks in all) stopped with 'timestep too small' at a clock edge near 0.84 us in a
-scratch run at tt, so neither was taken. signoff runs the frame benches after the 36 supply runs, so CI
-took 100.5 min in run ci2, against the 30-minute aim and under CI's limit of 120 minutes. A smaller sequencer is the fix: most of its
-cells are the 22 output flops and 5 state flops, so the next step is to share state with the
-outputs further or to move the row decode into the row driver.
+The planted faults took 71 s (kreadcolumn) and 3 s (sc_amp), and DRC, LVS and extraction of
+sc_amp 9 s. A supply sample measured 1.6 CPU-min at tt alone on the machine (two samples in
+196 CPU-s), so its 3.0 min mean in ci3 is mostly the load of 36 runs on 8 cores. Run ci2,
+with the transistor-level sequencer in the frame, took 100.5 min of wall time.
+
+**7.1 The frame bench overran its time with the transistor-level sequencer.** In run ci2
+the frame took 55 to 74 min a corner and CI 100.5 min on 8 cores, because the sequencer's
+1,406 transistors cost about 570 CPU s per simulated microsecond against about 40 s for the
+analog channel. A larger time step, a looser reltol and a shorter stimulus (release at 2
+ticks, EXPOSE of about 8 ticks) were tried and rejected, the last because it stopped with
+'timestep too small'. The frame bench now co-simulates the synthesised gate netlist in
+Icarus through d_cosim, and the power row has its own one-row bench with the
+transistor-level sequencer at tt.
+
+**7.2 d_cosim holds every output at 0 through the operating point.** With the controls all
+low, every Cs top plate floated in the operating point. The wrapper around the gate netlist
+(spice/sequencer_cosim.v) sends each control as its difference from the reset state, and
+the bridges of the bits that reset high invert it back, so the operating point is the
+sequencer's reset state. The operating point then converged by gmin stepping.
+
+**7.3 An output that is unknown from the start is never sent.** Such a control would hold
+its reset level in ngspice and pass for a valid one. The wrapper sends a flag that is high
+only while all 15 controls are 0 or 1. Its idle value in ngspice is 0, and the frame bench
+fails when the flag is low for any part of a tick after the first clock edge. With rst_n
+never asserted, a scratch run read 63.5 ticks.
+
+**7.4 XSPICE devices cut trtol to 1.** ngspice sets trtol to 1 when the netlist holds an
+XSPICE device. The frame deck sets xtrtol to 7, the value of the other benches. On the same
+cells trtol 1 took 11.1 CPU-min and trtol 7 took 6.1, and no sample moved by more than
+0.14 mV. KLU was slower (10.3 CPU-min). A deck with `op` ahead of `tran` and d_cosim hung
+ngspice at 0 % CPU, so the frame deck runs `tran` alone.
+
+**7.5 Both sequencer views read the same frame.** `make frame-cells` ran the frame at tt
+with the transistor-level sequencer in 55.4 CPU-min. Against the co-simulated frame on the
+same cells (the extracted sc_amp before the full-width CS tracks) the largest difference
+of the 16 outputs was 0.32 mV, and both read the same 8 pixels, 8.57 uV/e- and 1.58 % FS
+fitted INL, so the frame's miss on that cell is not the co-simulation's.
