@@ -38,7 +38,8 @@ The signal path runs from the pixel electrodes to the differential output as sho
 ## 2. Results
 
 The channel's figures below come from run ci3, a whole `bash .ci/run` in a clean clone with
-an empty HOME on 2026-12-23 (doc/design_notes.md, section 7). They are schematic figures:
+an empty HOME on 2026-12-23, and run ci4 on the final commit gave the same figures
+(doc/design_notes.md, section 7). They are schematic figures:
 the leaf cells are netlisted by xschem, and sc_amp is its schematic with wire loads taken
 from the extraction of its layout. The drawn sc_amp is signed off alone in the same run
 (section 2.2), but the frame does not yet read all pixels on the extracted cell, so the

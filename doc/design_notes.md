@@ -313,7 +313,10 @@ oversubscribed.
 | seq     | 1    | 0.01      | 0.01            |
 
 The planted faults took 71 s (kreadcolumn) and 3 s (sc_amp), and DRC, LVS and extraction of
-sc_amp 9 s. A supply sample measured 1.6 CPU-min at tt alone on the machine (two samples in
+sc_amp 9 s. Run ci4 repeated ci3 on the commit that mended the report, started at 07:17 on
+2026-12-23 while two scratch frame runs shared the machine for part of it. It exited 0 in
+1,872 s of wall time and 162 CPU-min, gave the same figures for every row, and printed every
+bench's time. A supply sample measured 1.6 CPU-min at tt alone on the machine (two samples in
 196 CPU-s), so its 3.0 min mean in ci3 is mostly the load of 36 runs on 8 cores. Run ci2,
 with the transistor-level sequencer in the frame, took 100.5 min of wall time.
 
