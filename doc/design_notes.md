@@ -285,6 +285,25 @@ separated by a run. The channel's rows therefore still simulate the schematic sc
 wire loads taken from the extraction (45 fF on SP and SN, 25 fF on each top plate, 40 fF
 on each output and 60 fF on CMI), and the extracted channel stays an open item.
 
+**6.6 Schematic against extracted.** The table below sets the channel's figures on the
+schematic (run ci3, wire loads from the extraction) beside those on the extracted sc_amp
+(`signoff sim` runs of the first drawn layout with the bias of item 6.4, before the shields
+and the full-width CS tracks). Supply on the extraction is the worse of two mismatch samples
+at tt, and power was not run on it. The extraction holds 861 fF of wiring on the first
+layout and 965 fF on the final one.
+
+| Figure                         | Schematic, tt / slow_cold / fast_hot | Extracted, tt / slow_cold / fast_hot |
+|--------------------------------|--------------------------------------|--------------------------------------|
+| conversion gain, uV/e-         | 8.99 / 8.27 / 9.77                   | 8.55 / 7.90 / 9.24                   |
+| PHI1 settling at 0 / 70 C, %   | 0.023 / 0.025, 0.011 / 0.013, 0.022 / 0.029 | 0.017 / 0.015, 0.007 / 0.019, 0.021 / 0.024 |
+| PHI2 settling, worst, %        | 0.0016 / 0.0080 / 0.0012             | 0.0014 / 0.0035 / 0.0013             |
+| DM phase margin, deg           | 83.6 / 84.1 / 82.9                   | 82.1 / 82.8 / 81.3                   |
+| CM phase margin, deg           | 83.4 / 83.3 / 83.6                   | 82.6 / 82.5 / 82.8                   |
+| start-up, us                   | 0.48 / 0.62 / 0.37                   | 0.47 / 0.62 / 0.36                   |
+| supply step, mV                | 0.097 / 0.092 / 0.109 (12 samples)   | 0.219 at tt (2 samples)              |
+| read noise at 70 C, e- rms     | 188 / 196 / 181                      | 189 at tt                            |
+| frame, pixels read             | 16 / 16 / 16                         | 8 / 12 / 7 (12 at tt on the final layout) |
+
 ## 7. Run times and CI
 
 Run ci3 is `bash .ci/run` in a clean clone of main with an empty HOME, on the 8-core machine
