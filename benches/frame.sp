@@ -7,6 +7,7 @@
 
 .include ../spice/kreadcolumn_cosim.spice
 .include include/ase.spice
+.include include/frame_pattern.spice
 .include include/sampler.spice
 .include include/controls.spice
 
@@ -42,26 +43,8 @@ xloadn OUTN 0 sampler
 xwvalid valid 0 cparasitic c=10f
 
 * ---- sensor models ------------------------------------------------------------------------
-xase0  E0  0 ase electrons=60000 ton={tcharge} tw={twidth}
-xase1  E1  0 ase electrons=0 ton={tcharge} tw={twidth}
-xase2  E2  0 ase electrons=28000 ton={tcharge} tw={twidth}
-xase3  E3  0 ase electrons=44000 ton={tcharge} tw={twidth}
-xase4  E4  0 ase electrons=8000 ton={tcharge} tw={twidth}
-xase5  E5  0 ase electrons=52000 ton={tcharge} tw={twidth}
-xase6  E6  0 ase electrons=20000 ton={tcharge} tw={twidth}
-xase7  E7  0 ase electrons=36000 ton={tcharge} tw={twidth}
-xase8  E8  0 ase electrons=56000 ton={tcharge} tw={twidth}
-xase9  E9  0 ase electrons=4000 ton={tcharge} tw={twidth}
-xase10 E10 0 ase electrons=40000 ton={tcharge} tw={twidth}
-xase11 E11 0 ase electrons=12000 ton={tcharge} tw={twidth}
-xase12 E12 0 ase electrons=24000 ton={tcharge} tw={twidth}
-xase13 E13 0 ase electrons=48000 ton={tcharge} tw={twidth}
-xase14 E14 0 ase electrons=16000 ton={tcharge} tw={twidth}
-xase15 E15 0 ase electrons=32000 ton={tcharge} tw={twidth}
-xdark0 ED0 0 ase
-xdark1 ED1 0 ase
-xdark2 ED2 0 ase
-xdark3 ED3 0 ase
+xpattern E0 E1 E2 E3 E4 E5 E6 E7 E8 E9 E10 E11 E12 E13 E14 E15 ED0 ED1 ED2 ED3 0
++ frame_pattern ton={tcharge} tw={twidth}
 
 .csparam tstop={tstop} tick={tick} vhalf={vddd/2} logic={vddd}
 
