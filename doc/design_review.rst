@@ -245,11 +245,14 @@ above, and none eases a limit.
        item.
      - over-range run (make overrange), recorded in doc/design_notes.md.
    * - B-3
-     - With the extracted sc_amp the frame reads 12 of 16 pixels at tt (column offsets and a
-       0.37 % carry from the previous column), although every short row holds on it.
+     - With the extracted sc_amp the frame read 12 of 16 pixels at tt (column offsets and
+       column-0 gain), although every short row held on it. The summing nodes' common mode
+       moves by 38 to 106 mV during a transfer, and column 0's twins differed: CS0 and CSB3
+       had one moving neighbour fewer than the other switch lines, and column 0's lanes ran
+       beside the Cf risers, which are not mirror images.
      - serious
-     - The channel's rows simulate the schematic sc_amp, with wire loads taken from the
-       extraction, and the drawn cell is signed off alone; the extracted channel is an open
-       item.
-     - signoff/sc_amp.toml (DRC, LVS, amp_settle on the extraction); signoff/pending
-       (sc_amp_extracted_channel); design notes, item 6.5.
+     - A dummy unit column on each side of Cf, a shield above TP0, and a grounded shield
+       between any two CS or CSB tracks. The frame then read 16 pixels at every corner on
+       the extraction, and every row of the channel simulates the extracted sc_amp.
+     - frame bench (read_frame, read_frame_tt) on the extracted sc_amp in
+       signoff/kreadcolumn.toml; design notes, items 6.5 and 6.7.

@@ -212,9 +212,12 @@ box values 0 0 0 0
 # ==========================================================================================
 # Capacitor array
 # ==========================================================================================
-# 11 x 4 units of 100 fF at an 11.5 um pitch. Rows 0 and 1, columns -4..4, are active and
-# the rest is the dummy ring. Cs_p[c] takes (-a, 0) and (+a, 1), Cs_n[c] the mirror places
-# (+a, 0) and (-a, 1), with a = c + 1; Cf_p is (0, 0) and Cf_n is (0, 1).
+# 13 x 4 units of 100 fF at an 11.5 um pitch. Rows 0 and 1 hold Cf_p at (0, 0), Cf_n at
+# (0, 1), and Cs_p[c] at (-a, 0) and (+a, 1) with Cs_n[c] at the mirror places (+a, 0) and
+# (-a, 1), a = c + 2. The rest is dummy: the ring, and the column a = 1 on each side of Cf.
+# Those two dummy columns keep the Cf bottom-plate risers, which stand in the gaps beside
+# the axis and are not mirror images of each other, away from every top plate, and give
+# column 0 the same neighbours as column 3 (one dummy column and one Cs column).
 # Each 2.2 um gap holds three lanes: the lane next to a unit carries its top plate down on
 # M3, the middle lane its bottom plate on M4.
 
@@ -230,24 +233,27 @@ foreach net {COLD COL0 COL1 COL2 COL3} i {0 1 2 3 4} {
     track $net [expr {$col_base + 0.8 * $i}]
 }
 # A grounded shield runs between the top-plate pairs of different columns, because a
-# plate that still floats picks up the swing of one already transferred.
+# plate that still floats picks up the swing of one already transferred. One more shield
+# above TP0 gives TP0 the same neighbour as TN0 has below it, because a twin pair whose
+# plates see different capacitance to fixed nodes turns the summing nodes' common-mode
+# move during a transfer into a differential error (design notes, item 6.7).
 set tp_base 2.5
-set shields {SHIELD0 SHIELD1 SHIELD2 SHIELD3 SHIELD4}
-foreach net {TP0 TN0 SHIELD0 TP1 TN1 SHIELD1 TP2 TN2 SHIELD2 TP3 TN3 SHIELD3 SP SN SHIELD4
-        OUTN OUTP} i {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {
+set shields {SHIELDT SHIELD0 SHIELD1 SHIELD2 SHIELD3 SHIELD4}
+foreach net {SHIELDT TP0 TN0 SHIELD0 TP1 TN1 SHIELD1 TP2 TN2 SHIELD2 TP3 TN3 SHIELD3 SP SN
+        SHIELD4 OUTN OUTP} i {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17} {
     track $net [expr {$tp_base - 0.8 * $i}]
 }
 
 # active units: k r top bottom
 set units {}
-for {set a 1} {$a <= 4} {incr a} {
-    set c [expr {$a - 1}]
+for {set a 2} {$a <= 5} {incr a} {
+    set c [expr {$a - 2}]
     lappend units -$a 0 TP$c COL$c   $a 1 TP$c COL$c
     lappend units  $a 0 TN$c COLD   -$a 1 TN$c COLD
 }
 lappend units 0 0 SP OUTN   0 1 SN OUTP
 
-for {set k -5} {$k <= 5} {incr k} {
+for {set k -6} {$k <= 6} {incr k} {
     for {set r -1} {$r <= 2} {incr r} {place $unit [ux $k] [uy $r]}
 }
 
@@ -294,14 +300,15 @@ foreach {k r top bottom} $units {
 
 # shields between the top-plate lanes of two columns that share a gap, tied down to the
 # dummy row's M5 strap; the gaps next to the axis hold SP or SN, which do not float
-foreach k {-4 -3 -2 1 2 3} {
+foreach k {-5 -4 -3 2 3 4} {
     set x [expr {[ux $k] + 5.75}]
     vwire metal3 $x [expr {[uy 1] - $half_plate - 1.1}] [expr {$drop_y + 0.9}]
     via 3 $x [uy -1] 0.4
     via 4 $x [uy -1] 0.4
 }
 
-# dummy ring: both plates strapped together on M5 and TM1, and to VSS at both corners
+# dummy ring and the two dummy columns beside Cf: both plates strapped together on M5 and
+# TM1, and to VSS at both corners
 proc strap {x1 y1 x2 y2} {
     set vertical [expr {$x1 == $x2}]
     if {$vertical} {
@@ -315,17 +322,17 @@ proc strap {x1 y1 x2 y2} {
     set ym [expr {($y1 + $y2) / 2.0}]
     rect via5 [expr {$xm - 0.31}] [expr {$ym - 0.31}] [expr {$xm + 0.31}] [expr {$ym + 0.31}]
 }
-for {set k -5} {$k < 5} {incr k} {
+for {set k -6} {$k < 6} {incr k} {
     foreach r {-1 2} {strap [expr {[ux $k] + 4.0}] [uy $r] [expr {[ux [expr {$k + 1}]] - 4.0}] [uy $r]}
 }
-foreach k {-5 5} {
+foreach k {-6 -1 1 6} {
     for {set r -1} {$r < 2} {incr r} {
         strap [ux $k] [expr {[uy $r] + 4.0}] [ux $k] [expr {[uy [expr {$r + 1}]] - 4.0}]
     }
 }
 set dummy_tie {}
 foreach side {-1 1} {
-    set x [expr {[ux [expr {5 * $side}]] + $side * 4.35}]
+    set x [expr {[ux [expr {6 * $side}]] + $side * 4.35}]
     via 4 $x [uy -1] 0.4
     lappend dummy_tie $x [uy -1]
 }
@@ -336,11 +343,19 @@ foreach side {-1 1} {
 # One row of tgates under the array, one per unit column: PHIR next to the axis, then
 # CS[0..3]. The dark-side twin of each switch is its mirror image and shares its lines.
 
+# Clock tracks: a grounded shield between any two CS or CSB lines, so that every switch
+# line has fixed neighbours on both sides. Without them CS0 (beside VDDA) and CSB3 (beside
+# PHIR) had one moving neighbour fewer than the inner lines when all CS lines open at the
+# end of PHI1; the faster edge gave column 0 its own charge injection and a 5 mV offset
+# (design notes, item 6.7). The pitch is 0.55 um so that the OTA keeps its place.
 set switch_y -15.0
 set clock_base -18.5
-foreach net {VSS VDDA CS0 CSB0 CS1 CSB1 CS2 CSB2 CS3 CSB3 PHIR PHIRB PHI2 PHI2B PHI1 PHI1B} \
-        i {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-    track $net [expr {$clock_base - 0.8 * $i}]
+set clock_shields {CSH0 CSH1 CSH2 CSH3 CSH4 CSH5 CSH6 CSH7}
+set i 0
+foreach net {VSS VDDA CS0 CSH0 CSB0 CSH1 CS1 CSH2 CSB1 CSH3 CS2 CSH4 CSB2 CSH5 CS3 CSH6 CSB3
+        CSH7 PHIR PHIRB PHI2 PHI2B PHI1 PHI1B} {
+    track $net [expr {$clock_base - 0.55 * $i}]
+    incr i
 }
 
 proc tgate {name xc o a b en enb} {
@@ -379,9 +394,17 @@ foreach net {CS0 CSB0 CS1 CSB1 CS2 CSB2 CS3 CSB3} {
     foreach {x y} $dummy_tie {reach $net $x}
 }
 
-# shields tied to the dummy ring's VSS straps where those cross them
+# shields tied to the dummy ring's VSS straps where those cross them; the clock shields to
+# M4 straps that carry the ring's ties on down through the clock tracks
 foreach net $shields {
     foreach {x y} $dummy_tie {
+        via 3 $x $track_y($net)
+        reach $net $x
+    }
+}
+foreach {x y} $dummy_tie {
+    vwire metal4 $x $track_y(VSS) $track_y(CSH7)
+    foreach net $clock_shields {
         via 3 $x $track_y($net)
         reach $net $x
     }

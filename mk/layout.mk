@@ -17,11 +17,10 @@ $(LAYOUT_DIR)/sc_amp.gds: layout/sc_amp.tcl
 	@test -s $@ && test -s $(LAYOUT_DIR)/sc_amp.mag || { cat $(LAYOUT_DIR)/magic.log; exit 1; }
 
 # ---- schematic for LVS and the models configuration --------------------------------------
-# sc_amp with the netlists of its children; their .end lines would stop the reader early,
-# and the estimated wire loads are the layout's own here
+# sc_amp with the netlists of its children; their .end lines would stop the reader early
 build/netlist/sc_amp_lvs.spice: build/netlist/ota.spice build/netlist/sc_cmfb.spice \
         build/netlist/tgate.spice spice/sc_amp.spice
-	sed -e '/^\.end$$/d' -e '/ cparasitic /d' $^ > $@
+	sed -e '/^\.end$$/d' $^ > $@
 
 # ---- picture ------------------------------------------------------------------------------
 layout-png: $(LAYOUT_DIR)/sc_amp.gds

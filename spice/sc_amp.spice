@@ -50,20 +50,4 @@ xrsn SN OUTP PHIR PHIRB VDDA VSS tgate
 xota SP SN AOP AON CMI VBP VBPC VBN VBNC VDDA VSS ota
 xcmfb OUTP OUTN VCM VBCM CMC PHIR PHIRB PHI2 PHI2B VDDA VSS sc_cmfb
 
-* ---- estimated wire loads -----------------------------------------------------------------
-* Totals to ground from the C-only extraction of the drawn cell. They stand in for the
-* layout in schematic runs, and the LVS copy of this netlist leaves them out.
-xwsp  SP   VSS cparasitic c=45f
-xwsn  SN   VSS cparasitic c=45f
-xwtp0 TP0  VSS cparasitic c=25f
-xwtn0 TN0  VSS cparasitic c=25f
-xwtp1 TP1  VSS cparasitic c=25f
-xwtn1 TN1  VSS cparasitic c=25f
-xwtp2 TP2  VSS cparasitic c=25f
-xwtn2 TN2  VSS cparasitic c=25f
-xwtp3 TP3  VSS cparasitic c=25f
-xwtn3 TN3  VSS cparasitic c=25f
-xwop  OUTP VSS cparasitic c=40f
-xwon  OUTN VSS cparasitic c=40f
-xwcmi CMI  VSS cparasitic c=60f
 .ends sc_amp

@@ -149,17 +149,20 @@ schedule. Read 1 is the reference (30 ke- on pixel 0,0 and 10 ke- on its neighbo
 column 1), reads 2 and 3 put 200 ke- and 2 Me- on pixel 0,0, and read 4 repeats the
 reference. The table below gives the errors against read 1 as a share of full scale (twice
 the 30 ke- output), from `make overrange` (runs/recorded.toml) on the extracted sc_amp as
-finally drawn, with the bias of item 6.4. The project's own row overrange_recovery holds
-them to 1 % FS.
+finally drawn (item 6.7), with the bias of item 6.4, run on 2026-12-23 in 6.7 CPU-min. The
+project's own row overrange_recovery holds them to 1 % FS.
 
 | Reading                        | tt    | slow_cold | fast_hot |
 |--------------------------------|-------|-----------|----------|
-| neighbour after 200 ke-        | 0.093 | 0.126     | 0.045    |
-| neighbour after 2 Me-          | 0.088 | 0.133     | 0.042    |
-| pixel 0,0 in the next read     | 0.013 | 0.037     | 0.020    |
-| neighbour in the next read     | 0.001 | 0.005     | 0.002    |
+| neighbour after 200 ke-        | 0.116 | 0.156     | 0.063    |
+| neighbour after 2 Me-          | 0.111 | 0.162     | 0.060    |
+| pixel 0,0 in the next read     | 0.007 | 0.029     | 0.012    |
+| neighbour in the next read     | 0.002 | 0.006     | 0.000    |
 | pixel node, lowest (V)         | 1.21  | 0.98      | 1.44     |
 | column 0, lowest (V)           | 0.38  | 0.16      | 0.61     |
+
+The layout before item 6.7 (full-width CS tracks, no dummy columns) gave 0.093, 0.126 and
+0.045 % for the neighbour after 200 ke-.
 
 The first extracted layout gave 0.53 to 0.87 % for the neighbour. Its COL0 bottom-plate
 lane ran 0.6 um from the top-plate lane of TN1, the dark twin of column 1, with 0.27 fF
@@ -184,37 +187,42 @@ VDDA with its input high or low.
 crossing that the specification's ranges allow and its three corners miss: gain (pixel and
 sink), settle (amplifier and switches), stab (both loops), startup (bias) and supply (the
 twins, nominal devices, no mismatch). The runs used runs/recorded.toml, the bias of item
-6.4 and the extracted sc_amp as first drawn, before the shields and the full-width CS
-tracks of items 5.1 and 6.5, and took 36.7 CPU-min. The table below gives the figures
-against the specification's limits. Every figure is met, so no block needed mending there.
+6.4 and the extracted sc_amp as finally drawn (item 6.7), on 2026-12-23, and took
+28.9 CPU-min. The table below gives the figures against the specification's limits. Every
+figure is met, so no block needed mending there. The same runs on the first drawn layout
+gave gains 0.04 to 0.05 uV/e- higher, PHI1 settling within 0.005 %, phase margins within
+0.2 deg and the same start-up times; the supply step is lower now at every crossing, by
+0.01 to 0.08 mV (it was 0.242 mV at ff_cold_high then).
 
 | Crossing     | Process, res/cap | VDDA, VDDD, temp  | Gain uV/e- | PHI1 % | PHI2 %  | PM DM/CM deg | Start us | Step mV |
 |--------------|------------------|-------------------|------------|--------|---------|--------------|----------|---------|
-| ss_hot       | ss, wcs          | 3.0, 1.08, 70 C   | 7.73       | 0.019  | 0.0035  | 82.9 / 82.1  | 0.57     | 0.117   |
-| ff_hot_low   | ff, bcs          | 3.0, 1.08, 70 C   | 9.01       | 0.050  | 0.0013  | 81.4 / 83.2  | 0.39     | 0.209   |
-| ff_cold_high | ff, bcs          | 3.6, 1.32, 0 C    | 9.40       | 0.021  | 0.0013  | 81.3 / 83.3  | 0.38     | 0.242   |
-| sf_cold      | sf, typ          | 3.0, 1.08, 0 C    | 8.48       | 0.037  | 0.0016  | 82.1 / 82.9  | 0.52     | 0.188   |
-| sf_hot       | sf, typ          | 3.0, 1.08, 70 C   | 8.30       | 0.035  | 0.0014  | 82.2 / 82.5  | 0.49     | 0.159   |
-| fs_cold      | fs, typ          | 3.0, 1.08, 0 C    | 8.53       | 0.032  | 0.0016  | 82.3 / 83.2  | 0.50     | 0.158   |
-| fs_hot       | fs, typ          | 3.0, 1.08, 70 C   | 8.35       | 0.032  | 0.0014  | 82.3 / 82.7  | 0.46     | 0.142   |
-| ss_bcs       | ss, bcs          | 3.3, 1.2, 27 C    | 9.11       | 0.036  | 0.0011  | 81.5 / 82.6  | 0.41     | 0.184   |
-| ff_wcs       | ff, wcs          | 3.3, 1.2, 27 C    | 8.04       | 0.033  | 0.0019  | 82.6 / 82.7  | 0.53     | 0.163   |
+| ss_hot       | ss, wcs          | 3.0, 1.08, 70 C   | 7.69       | 0.024  | 0.0042  | 83.0 / 82.1  | 0.57     | 0.086   |
+| ff_hot_low   | ff, bcs          | 3.0, 1.08, 70 C   | 8.96       | 0.050  | 0.0013  | 81.6 / 83.1  | 0.39     | 0.169   |
+| ff_cold_high | ff, bcs          | 3.6, 1.32, 0 C    | 9.35       | 0.021  | 0.0013  | 81.4 / 83.3  | 0.38     | 0.165   |
+| sf_cold      | sf, typ          | 3.0, 1.08, 0 C    | 8.44       | 0.037  | 0.0016  | 82.2 / 82.9  | 0.52     | 0.177   |
+| sf_hot       | sf, typ          | 3.0, 1.08, 70 C   | 8.26       | 0.034  | 0.0016  | 82.3 / 82.4  | 0.49     | 0.134   |
+| fs_cold      | fs, typ          | 3.0, 1.08, 0 C    | 8.49       | 0.029  | 0.0016  | 82.4 / 83.2  | 0.50     | 0.123   |
+| fs_hot       | fs, typ          | 3.0, 1.08, 70 C   | 8.31       | 0.029  | 0.0016  | 82.4 / 82.6  | 0.46     | 0.096   |
+| ss_bcs       | ss, bcs          | 3.3, 1.2, 27 C    | 9.06       | 0.035  | 0.0011  | 81.7 / 82.5  | 0.41     | 0.154   |
+| ff_wcs       | ff, wcs          | 3.3, 1.2, 27 C    | 8.00       | 0.034  | 0.0021  | 82.7 / 82.7  | 0.53     | 0.132   |
 
 Each supply run's null read stayed below 0.0001 mV. The level shifter's own crossing is
 item 5.2.
 
 **5.4 Mismatch at tt (make mismatch).** The gain bench was run with 30 fixed-seed
-mismatch samples at tt (runs/mismatch.toml, bias of item 6.4, extracted sc_amp as first
-drawn, 26.6 CPU-min). The table below gives the conversion gain and the differential output at 0 e-,
-which is the dark level that the next stage must accept.
+mismatch samples at tt (runs/mismatch.toml, bias of item 6.4, extracted sc_amp as finally
+drawn (item 6.7), on 2026-12-23, 21.0 CPU-min). The table below gives the conversion gain
+and the differential output at 0 e-, which is the dark level that the next stage must
+accept.
 
 | Figure                     | Mean      | Sigma    | Lowest    | Highest   |
 |----------------------------|-----------|----------|-----------|-----------|
-| conversion gain, uV/e-     | 8.540     | 0.025    | 8.490     | 8.586     |
-| output at 0 e-, mV         | -14.0     | 2.5      | -19.3     | -9.3      |
+| conversion gain, uV/e-     | 8.497     | 0.028    | 8.447     | 8.540     |
+| output at 0 e-, mV         | -12.4     | 2.2      | -17.0     | -8.4      |
 
-Most of the offset at 0 e- is systematic (-14 mV mean against a 2.5 mV spread), and its
-source was not separated by a run. The next stage must accept -19 mV to -9 mV at tt.
+Most of the offset at 0 e- is systematic (-12 mV mean against a 2.2 mV spread), and its
+source was not separated by a run. On the first drawn layout the same run gave 8.540 +-
+0.025 uV/e- and -14.0 +- 2.5 mV. The next stage must accept -17 mV to -8 mV at tt.
 
 ## 6. Drawn amplifier
 
@@ -279,11 +287,58 @@ long, and each pair had its own load and neighbours. Every CS pair now runs the 
 width, which gives each pair 10.2 to 10.5 fF to its neighbours. The frame then read 12 of
 16 pixels at tt (fitted INL 1.30 % FS, carry 0.37 %, column-0 offset 9.7 mV). The
 grounded shields between the top-plate pairs (item 5.1) did not change the frame.
-The remaining carry points at an incomplete Cf reset in the 3-tick PHIR slot with the
-extracted loads, and the column-0 offset at the first transfer of a row, but neither was
-separated by a run. The channel's rows therefore still simulate the schematic sc_amp, with
-wire loads taken from the extraction (45 fF on SP and SN, 25 fF on each top plate, 40 fF
-on each output and 60 fF on CMI), and the extracted channel stays an open item.
+The remaining carry was then taken for an incomplete Cf reset in the 3-tick PHIR slot,
+and the column-0 offset for an effect of the first transfer of a row. Item 6.7 shows that
+neither was the cause: a fit with a gain and an offset for each column leaves under
+0.3 mV, so the error was column-0 gain and column offsets, not a carry. Until that mend the
+channel's rows simulated the schematic sc_amp with wire loads taken from the extraction
+(45 fF on SP and SN, 25 fF on each top plate, 40 fF on each output and 60 fF on CMI).
+
+**6.7 Cause and mend of the frame miss on the extracted amplifier.** The cause was found
+with a scratch deck, not kept, of one row sequence on sc_amp alone (ideal columns through
+2 kohm, the real clock drivers, five rows: all zero, all full scale, and alternating),
+which took under 1.5 CPU-min a run against 5 to 10 for the frame, and with copies of the
+extraction whose capacitors were edited. A copy of the attempt-2 frame run at tt that
+saved the node voltages first showed that the column voltages sampled on the extraction equal the
+schematic's within 0.07 mV, so the error is the amplifier's, and that the summing nodes'
+common mode rises during a transfer by 38 mV at zero charge and by 106 mV at full scale,
+because only the active column's bottom plates move. Any capacitance from one top plate to
+a fixed node that its twin lacks turns that move into a differential charge. On the
+schematic, TP0 alone at 10 fF instead of 25 fF moved column 0 by +9.3 mV and +3.6 % in
+gain, so each femtofarad of imbalance is worth about 0.24 % of gain. The scratch runs of
+the second layout at tt gave these outputs (mV) for columns 0 to 3:
+
+| Extraction used                                   | zero charge                   | full scale                    |
+|---------------------------------------------------|-------------------------------|-------------------------------|
+| as extracted                                      | -14.6 / -19.1 / -18.7 / -19.6 | 502.9 / 492.0 / 492.8 / 491.5 |
+| couplings between clock lines and to the supplies removed | -14.2 / -14.9 / -14.3 / -14.6 | 503.3 / 496.2 / 497.3 / 496.5 |
+| only the capacitors that touch a clock line kept  | -21.4 / -26.8 / -27.0 / -28.4 | 517.7 / 512.4 / 512.1 / 510.8 |
+| column 0's plates, column and CS lines swapped with column 3's | -19.6 / -19.2 / -18.7 / -14.5 | 492.0 / 493.1 / 492.2 / 501.9 |
+
+So the miss had two parts, both tied to column 0. Its offset came from the clock lines:
+CS0 ran beside VDDA (9.1 fF) and CSB3 beside PHIR, so at the end of PHI1, when every CS
+line falls and every CSB line rises together, those two lines had one moving neighbour
+fewer than the inner ones, and column 0's switches saw faster edges and injected another
+charge. Its gain came from the gaps beside the axis: Cf_p's bottom-plate riser leaves row 0
+on the left and Cf_n's row 1 on the right, so the two are not mirror images, and column 0's
+lanes ran beside them. TP0 had 9.4 fF to VSS against TN0's 11.1 fF and 0.63 fF to OUTP
+against TN0's 0.75 fF to OUTN. The table below gives the three layouts tried.
+
+| Attempt | Layout                                                          | Frame at tt                  | Other corners |
+|---------|-----------------------------------------------------------------|------------------------------|---------------|
+| 1       | first drawing, with the top-plate shields                       | 8 pixels, fitted INL 1.58 % FS | 12 (slow_cold), 7 (fast_hot) |
+| 2       | every CS pair across the whole width (item 6.5)                 | 12 pixels, 1.30 % FS         | not run |
+| 3       | one dummy unit column on each side of Cf, so no top-plate lane runs beside a Cf riser; a grounded shield above TP0 to match the one below TN0; a grounded shield between any two CS or CSB tracks (0.55 um pitch) | 16 pixels, 0.31 % FS | 16 and 0.24 % FS (slow_cold), 16 and 0.37 % FS (fast_hot) |
+
+Attempt 3 passed DRC and LVS at the first run. Its extraction gives TP0 13.77 fF and TN0
+13.80 fF to VSS, and every twin pair matches within 0.06 fF to VSS. On the scratch row deck
+it gave -14.6 / -15.8 / -15.4 / -15.3 mV at zero charge and 496.3 / 494.8 / 495.6 /
+495.5 mV at full scale. The frame runs of attempt 3 were `signoff sim` with sc_amp as its
+extraction (tt alone, then slow_cold and fast_hot); the column-0 offset left is +2 mV at tt
+and the largest column-to-column gain spread 0.43 %. What is left of the crosstalk, about
+0.2 % of the next column's signal, comes from the TopMetal1 plates of neighbouring units
+(0.70 fF from TP_c to TP_c+1 against 0.23 to 0.26 fF to TN_c+1). The cell grew from
+21,591 to 25,586 um^2. The channel's rows now simulate the extracted sc_amp.
 
 **6.6 Schematic against extracted.** The table below sets the channel's figures on the
 schematic (run ci3, wire loads from the extraction) beside those on the extracted sc_amp
