@@ -25,9 +25,14 @@ typical: build
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration is signed off whole, and any failed one fails the target.
+# Every configuration is signed off whole, and any failed one fails the target. At most four
+# runs share the machine: on this project's 8-core machine eight parallel decks took nearly
+# twice the CPU time of each deck alone (design notes, section 7), and a 2-core machine
+# takes two.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 signoff: build
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; \
+	    exit $$status
 
 test: unit signoff
 

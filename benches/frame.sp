@@ -53,6 +53,10 @@ set num_threads=1
 * ngspice cuts trtol from 7 to 1 for any XSPICE device, which nearly doubled the run time
 * while moving no sample by more than 0.14 mV, so the default is kept as in the other benches.
 set xtrtol=7
+* Trapezoidal integration: on the extracted sc_amp, gear took 6.5 CPU-min at slow_cold
+* against 4.8 with trap, and trap moved no sample by more than 0.26 mV at any corner
+* (design notes, item 7.6).
+option method=trap
 save v(outp) v(outn) v(valid) v(known)
 tran 1n $&tstop 0 3n
 let vdiff = v(outp) - v(outn)

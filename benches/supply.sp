@@ -53,11 +53,14 @@ xcharge3 E0 0 ase_pulse electrons=30000 ton={3*tp + 36*tick} tw=60n
 set num_threads=1
 option reltol=1e-5
 save v(outp) v(outn)
+* The 0.1 ns first step keeps the step control from stopping at the first PHI1 edge: with
+* 1 ns, two fast_hot mismatch samples stopped there with 'timestep too small' (design notes,
+* item 6.8). Another fast_hot sample gave the same outputs to 0.1 uV with either step.
 
 * ---- reference, 0 V step ------------------------------------------------------------------
 alterparam step=0
 reset
-tran 1n $&tstop 0 3n
+tran 0.1n $&tstop 0 3n
 let vdiff = v(outp) - v(outn)
 meas tran ref_d0 find vdiff at=$&t0
 meas tran ref_d1 find vdiff at=$&t1
@@ -84,7 +87,7 @@ destroy all
 * ---- 20 mV steps --------------------------------------------------------------------------
 alterparam step=0.02
 reset
-tran 1n $&tstop 0 3n
+tran 0.1n $&tstop 0 3n
 let vdiff = v(outp) - v(outn)
 meas tran step_d0 find vdiff at=$&t0
 meas tran step_d1 find vdiff at=$&t1

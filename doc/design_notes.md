@@ -359,6 +359,20 @@ layout and 965 fF on the final one.
 | read noise at 70 C, e- rms     | 188 / 196 / 181                      | 189 at tt                            |
 | frame, pixels read             | 16 / 16 / 16                         | 8 / 12 / 7 (12 at tt on the final layout) |
 
+**6.8 Two supply samples stopped with 'timestep too small' on the extraction.** In run
+ci5, the first CI run with the channel's rows on the extracted sc_amp, fast_hot mismatch
+samples 4 and 8 of the supply bench stopped at 15.725 ns, the end of the first PHI1 edge,
+with 'timestep too small ... trouble with node vdda', in both the reference and the step
+run, so the row had no value. A copy of sample 4 cut to 200 ns stopped at the same instant
+with reltol 1e-4 or 2e-5, itl4 100, gmin 1e-11, trap integration, rshunt, chgtol, abstol,
+vntol or maxord 2, and ran with the schematic sc_amp in place of the extraction, with the
+coupling capacitors alone removed, or with the capacitors to VSS and VDDA alone removed,
+but stopped again with every capacitor of the extraction removed.
+It ran with a largest step of 1 ns or a first step of 0.1 ns instead of 1 ns, so the step
+control reached the edge in a sequence that it could not leave. The supply deck now starts
+with a 0.1 ns step. The whole sample 4 then ran (worst step 0.165 mV), and sample 1 gave
+the same ten outputs to 0.1 uV and the same CPU time (109 s) with either first step.
+
 ## 7. Run times and CI
 
 Run ci3 is `bash .ci/run` in a clean clone of main with an empty HOME, on the 8-core machine
@@ -422,7 +436,32 @@ cells trtol 1 took 11.1 CPU-min and trtol 7 took 6.1, and no sample moved by mor
 ngspice at 0 % CPU, so the frame deck runs `tran` alone.
 
 **7.5 Both sequencer views read the same frame.** `make frame-cells` ran the frame at tt
-with the transistor-level sequencer in 55.4 CPU-min. Against the co-simulated frame on the
-same cells (the extracted sc_amp before the full-width CS tracks) the largest difference
-of the 16 outputs was 0.32 mV, and both read the same 8 pixels, 8.57 uV/e- and 1.58 % FS
-fitted INL, so the frame's miss on that cell is not the co-simulation's.
+with the transistor-level sequencer in 50.3 min (one run, while CI run ci5 shared the
+machine), on the extracted sc_amp as finally drawn (item 6.7). Against the co-simulated
+frame on the same cells the largest difference of the 16 outputs was 0.226 mV (pixel 13),
+and both read all 16 pixels, at 8.518 and 8.515 uV/e- with 0.300 and 0.308 % FS fitted
+INL. The transistor-level run also gave 1.910 mW over READ. On the first drawn layout the
+same comparison gave 0.32 mV, with 8 pixels read by both.
+
+**7.6 The frame took more than 6 CPU-min at slow_cold on the extracted amplifier.** In run
+ci5 the frame bench took 28.7 min for its three corners under the load of CI and
+frame-cells, and a `signoff sim` of the three corners with four decks on the machine gave
+5.0 (tt), 7.2 (slow_cold) and 5.0 min (fast_hot). Copies of the slow_cold run with one
+setting changed gave the CPU times and the largest output change below, against the
+unchanged deck run beside them.
+
+| Setting                  | CPU s, slow_cold | Largest change, mV |
+|--------------------------|------------------|--------------------|
+| unchanged (gear, reltol 1e-4, xtrtol 7) | 392 | |
+| reltol 3e-4              | 273              | 0.66               |
+| reltol 1e-3              | 198              | 1.02               |
+| xtrtol 10                | 361              | 0.08               |
+| trapezoidal integration  | 288              | 0.26               |
+| trapezoidal, xtrtol 10   | 265              | 0.23               |
+
+Trapezoidal integration was kept: at tt and fast_hot it took 224 and 220 CPU-s and moved no
+output by more than 0.16 and 0.06 mV, and every corner still read 16 pixels with the fitted
+INL within 0.021 % FS of the gear runs (0.287, 0.252 and 0.369 % FS against 0.308,
+0.241 and 0.373 % FS). The looser reltol values were rejected because they
+move the outputs by more than a tenth of the frame's 1 % FS.
+
