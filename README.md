@@ -32,37 +32,36 @@ The signal path runs from the pixel electrodes to the differential output as sho
 | tgate         | xschem/tgate.sch        | hv transmission gate |
 | bias          | xschem/bias.sch         | beta multiplier with rppd and start-up; 50-unit rppd ladder; VBNC bypassed |
 | pixel_array, row_driver, clk_driver, sc_amp, channel, kreadcolumn | spice/*.spice | hand-written levels above the leaf cells; sc_amp has loop-break ports AOP, AON and CMI |
-| sc_amp layout | layout/sc_amp.tcl       | Magic script: common-centroid capacitor array with a dummy ring, ABBA input pair, twin switches mirrored about one axis |
+| sc_amp layout | layout/sc_amp.tcl       | Magic script: common-centroid capacitor array with a dummy ring and a dummy column beside Cf, ABBA input pair, twin switches mirrored about one axis, grounded shields between the switch lines |
 | sequencer     | rtl/sequencer.sv        | SystemVerilog, synthesised to sg13g2_stdcell |
 
 ## 2. Results
 
-The channel's figures below come from run ci3, a whole `bash .ci/run` in a clean clone with
-an empty HOME on 2026-12-23, and run ci4 on the final commit gave the same figures
-(doc/design_notes.md, section 7). They are schematic figures:
-the leaf cells are netlisted by xschem, and sc_amp is its schematic with wire loads taken
-from the extraction of its layout. The drawn sc_amp is signed off alone in the same run
-(section 2.2), but the frame does not yet read all pixels on the extracted cell, so the
-channel's rows stay on the schematic (signoff/pending, sc_amp_extracted_channel). Supply
-figures are the worst of 12 mismatch samples at each corner.
+The channel's figures below come from run ci6, a whole `bash .ci/run` in a clean clone with
+an empty HOME on 2026-12-23 (kreadcolumn design notes, section 7). Every row simulates the
+extracted sc_amp (C-only extraction of layout/sc_amp.tcl); the other cells are netlisted by
+xschem or hand-written SPICE. Run ci6 did not pass: fast_hot mismatch sample 8 of the
+supply bench found no operating point, so the supply row has no value there and the
+channel's verdict is SIGNOFF FAIL (design notes, item 6.9). Supply figures are the worst of
+the mismatch samples that ran (12, 12 and 11).
 
 ### 2.1 Channel
 
 | Row (limit)                          | tt      | slow_cold | fast_hot | State |
 |--------------------------------------|---------|-----------|----------|-------|
-| conversion gain (6 to 12 uV/e-)      | 8.99    | 8.27      | 9.77     | met |
-| INL (1 % FS)                         | 0.027   | 0.013     | 0.067    | met |
-| supply step (1 mV, stretch 0.3 mV)   | 0.097   | 0.092     | 0.109    | met, stretch met |
-| read noise at 70 C (220 e- rms)      | 188     | 196       | 181      | met, estimate |
-| PHI1 settling at 0 / 70 C (0.1 %)    | 0.023 / 0.025 | 0.011 / 0.013 | 0.022 / 0.029 | met |
-| PHI2 settling at 0 / 70 C (0.1 %)    | 0.0015 / 0.0016 | 0.0062 / 0.0080 | 0.0012 / 0.0009 | met |
-| DM phase margin (60 deg)             | 83.6    | 84.1      | 82.9     | met |
-| CM phase margin (45 deg)             | 83.4    | 83.3      | 83.6     | met |
-| bias start-up (2 us)                 | 0.48    | 0.62      | 0.37     | met |
+| conversion gain (6 to 12 uV/e-)      | 8.50    | 7.86      | 9.19     | met |
+| INL (1 % FS)                         | 0.026   | 0.009     | 0.064    | met |
+| supply step (1 mV, stretch 0.3 mV)   | 0.177   | 0.154     | 0.258 (11 of 12 samples) | fails: one sample has no operating point |
+| read noise at 70 C (220 e- rms)      | 189     | 196       | 182      | met, estimate |
+| PHI1 settling at 0 / 70 C (0.1 %)    | 0.017 / 0.014 | 0.005 / 0.024 | 0.021 / 0.025 | met |
+| PHI2 settling at 0 / 70 C (0.1 %)    | 0.0014 / 0.0014 | 0.0030 / 0.0042 | 0.0013 / 0.0011 | met |
+| DM phase margin (60 deg)             | 82.2    | 82.9      | 81.4     | met |
+| CM phase margin (45 deg)             | 82.6    | 82.4      | 82.7     | met |
+| bias start-up (2 us)                 | 0.47    | 0.62      | 0.36     | met |
 | frame, pixels read (16)              | 16      | 16        | 16       | met |
-| power at tt, one row of READ (3 mW)  | 1.90    |           |          | met |
+| power at tt, one row of READ (3 mW)  | 1.91    |           |          | met |
 | model against transistors (2 %)      |         |           |          | not built |
-| sequencer bench                      | 0 failures, 9,163 cycles, 0 unknowns | | | met |
+| sequencer bench                      | 0 failures, 0 unknowns | | | met |
 | flow slack and routing               |         |           |          | not built |
 
 The read noise is an estimate from .noise of the PHI1 and PHI2 configurations plus the
@@ -74,35 +73,30 @@ cells.
 
 ### 2.2 Drawn amplifier
 
-The drawn sc_amp passed DRC, LVS and its own row in run ci3 (signoff/sc_amp.toml), all on
-the extracted layout. Its area is 21,591 um2 and the C-only extraction holds 965 fF of wiring
-(doc/design_notes.md, section 6).
+The drawn sc_amp passed DRC, LVS and its own row in run ci6 (signoff/sc_amp.toml, SIGNOFF
+PASS), all on the extracted layout. Its area is 25,586 um2 and the C-only extraction holds
+1,355 fF of wiring (design notes, section 6).
 
 | Row (limit)                          | tt      | slow_cold | fast_hot |
 |--------------------------------------|---------|-----------|----------|
-| amp_settle at 0 / 70 C (0.1 %)       | 0.039 / 0.044 | 0.072 / 0.071 | 0.003 / 0.011 |
+| amp_settle at 0 / 70 C (0.1 %)       | 0.039 / 0.044 | 0.073 / 0.072 | 0.003 / 0.011 |
 
 ![sc_amp layout](doc/img/sc_amp_layout.png)
 
 ### 2.3 Supply step by placement
 
 Each judged read gets one 20 mV VDDA edge at one placement. The table below gives the
-differential output change of each placement over the 12 mismatch samples of each corner in
-run ci3, in mV, as mean and sigma. The mean is the systematic part and the sigma the part
-that mismatch makes. The edge 5 ns before PHI2 ends keeps a small systematic part, and
-every other placement is set by mismatch. The null read, which has no edge, stays below
-0.0001 mV.
+differential output change of each placement over the mismatch samples of each corner in
+run ci6 (12, 12 and 11), in mV, as mean and sigma. The mean is the systematic part and the
+sigma the part that mismatch makes. On the extracted amplifier the edge during the row
+reset keeps a systematic part of -0.11 to -0.18 mV, which the schematic did not show.
 
 | Placement               | tt             | slow_cold      | fast_hot       |
 |-------------------------|----------------|----------------|----------------|
-| during the row reset    | -0.000 / 0.051 | -0.003 / 0.040 | -0.004 / 0.058 |
-| 5 ns before PHI2 ends   | -0.043 / 0.024 | -0.052 / 0.024 | -0.022 / 0.033 |
-| mid-PHI2                | -0.012 / 0.055 | -0.013 / 0.050 | -0.006 / 0.068 |
-| just after PHIR opens   | -0.013 / 0.052 | -0.018 / 0.046 | -0.007 / 0.064 |
-
-The same bench prints the change of OUTP alone, 2.38 to 2.55 mV over all corners and
-samples, so the twin paths reject the step more than twenty times better than one side of
-the amplifier does.
+| during the row reset    | -0.142 / 0.033 | -0.113 / 0.027 | -0.179 / 0.052 |
+| 5 ns before PHI2 ends   | 0.049 / 0.010  | 0.016 / 0.012  | 0.102 / 0.015  |
+| mid-PHI2                | 0.050 / 0.036  | 0.046 / 0.033  | 0.061 / 0.043  |
+| just after PHIR opens   | 0.049 / 0.035  | 0.042 / 0.031  | 0.064 / 0.041  |
 
 ## 3. Use
 
@@ -116,7 +110,7 @@ make test       # unit tests, then signoff run on every configuration in signoff
 ```
 
 The recorded runs outside CI are the targets below. Their results are in
-doc/design_notes.md, failures too.
+the kreadcolumn design notes, failures too.
 
 | Target                 | Run |
 |------------------------|-----|

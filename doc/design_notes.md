@@ -373,6 +373,20 @@ control reached the edge in a sequence that it could not leave. The supply deck 
 with a 0.1 ns step. The whole sample 4 then ran (worst step 0.165 mV), and sample 1 gave
 the same ten outputs to 0.1 uV and the same CPU time (109 s) with either first step.
 
+**6.9 Open: one supply sample finds no operating point on the extraction.** In runs ci5
+and ci6, fast_hot mismatch sample 8 of the supply bench stopped in its operating point
+(dynamic and true gmin stepping and source stepping failed, with singular-matrix warnings
+on internal nodes of the bias cell's rppd ladder), so supply_step has no value there and
+the channel's verdict is SIGNOFF FAIL. The other 35 samples ran, worst 0.258 mV. A copy of
+the sample cut to 200 ns failed the same way with a first step of 0.1, 0.2, 0.5 or 1 ns, a
+largest step of 1 ns, rshunt 1e10 or 1e12, itl1 1000, gmin 1e-11, 200 gmin and source
+steps, or KLU. In run ci3, with the schematic sc_amp, every sample ran. The cause is not
+found yet; the next step is to compare this sample's operating point with that of a
+neighbouring seed and to give the bias core a defined starting state.
+
+Item 6.6 sets the schematic beside the first drawn layout; the final layout's figures,
+from run ci6, are in the README's results.
+
 ## 7. Run times and CI
 
 Run ci3 is `bash .ci/run` in a clean clone of main with an empty HOME, on the 8-core machine
@@ -407,6 +421,15 @@ sc_amp 9 s. Run ci4 repeated ci3 on the commit that mended the report, started a
 bench's time. A supply sample measured 1.6 CPU-min at tt alone on the machine (two samples in
 196 CPU-s), so its 3.0 min mean in ci3 is mostly the load of 36 runs on 8 cores. Run ci2,
 with the transistor-level sequencer in the frame, took 100.5 min of wall time.
+
+Run ci5 (commit b8be382, the first with every row on the extraction, 09:50 on 2026-12-23,
+with make frame-cells on the machine beside it) took 2,277 s of wall time and 184 CPU-min:
+frame 28.7 min in 3 runs, supply 133.0 min in 36, power 18.1. It failed on two supply
+samples (items 6.8 and 6.9). Run ci6 (commit fade258, 12:07, nothing else on the machine)
+ran the sign-off with at most four decks at once and took 2,597 s of wall time and
+144 CPU-min: supply 102.5 min in 36 runs (2.8 a run), frame 13.1 min in 3 (4.4 a corner),
+power 12.2, inl 5.5, settle 2.4, gain 2.4, startup 1.0, noise 0.9, stab 0.2, the planted
+faults 131 s. It failed only on supply sample 8 at fast_hot (item 6.9).
 
 **7.1 The frame bench overran its time with the transistor-level sequencer.** In run ci2
 the frame took 55 to 74 min a corner and CI 100.5 min on 8 cores, because the sequencer's
