@@ -380,9 +380,13 @@ on internal nodes of the bias cell's rppd ladder), so supply_step has no value t
 the channel's verdict is SIGNOFF FAIL. The other 35 samples ran, worst 0.258 mV. A copy of
 the sample cut to 200 ns failed the same way with a first step of 0.1, 0.2, 0.5 or 1 ns, a
 largest step of 1 ns, rshunt 1e10 or 1e12, itl1 1000, gmin 1e-11, 200 gmin and source
-steps, or KLU. In run ci3, with the schematic sc_amp, every sample ran. The cause is not
-found yet; the next step is to compare this sample's operating point with that of a
-neighbouring seed and to give the bias core a defined starting state.
+steps, or KLU. ngspice's pseudo-transient operating point (optran, 10 ns with the
+supplies ramped over 5 ns) let the whole sample run, but the bench's measurement fails on a
+transient operating point (design review B-1), and rightly here: read 1 came out 65 mV
+below reads 2 to 4, so the channel had not reached its working state. That attempt was not
+kept. In run ci3, with the schematic sc_amp, every sample ran. The cause is not found yet;
+the next step is to compare this sample's operating point with that of a neighbouring seed
+and to give the bias core a defined starting state.
 
 Item 6.6 sets the schematic beside the first drawn layout; the final layout's figures,
 from run ci6, are in the README's results.
