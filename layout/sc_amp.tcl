@@ -396,15 +396,9 @@ foreach net {CS0 CSB0 CS1 CSB1 CS2 CSB2 CS3 CSB3} {
 
 # shields tied to the dummy ring's VSS straps where those cross them; the clock shields to
 # M4 straps that carry the ring's ties on down through the clock tracks
-foreach net $shields {
-    foreach {x y} $dummy_tie {
-        via 3 $x $track_y($net)
-        reach $net $x
-    }
-}
 foreach {x y} $dummy_tie {
     vwire metal4 $x $track_y(VSS) $track_y(CSH7)
-    foreach net $clock_shields {
+    foreach net [concat $shields $clock_shields] {
         via 3 $x $track_y($net)
         reach $net $x
     }
