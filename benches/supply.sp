@@ -35,6 +35,13 @@ vsource VSOURCE 0 pwl(0 {vdd}
 rsource VSOURCE VDDA 1
 vddd VDDD 0 {vddd}
 
+* The reference ladder's taps start at their divider ratios of VDDA (18, 34 and 35 units of
+* 50). Fast_hot mismatch sample 8 found no operating point from all-zero nodes (gmin and
+* source stepping both failed, design notes item 6.9); the ladder is linear and has one
+* solution, so this guess cannot choose a different state of the bias core.
+.nodeset v(xbench.xchannel.vcm)={18/50*vdd} v(xbench.xchannel.vab)={34/50*vdd}
++ v(xbench.xchannel.vrst)={35/50*vdd}
+
 xcontrols lv_rst0 lv_rst1 lv_rst2 lv_rst3 lv_sel0 lv_sel1 lv_sel2 lv_sel3
 + lv_cs0 lv_cs1 lv_cs2 lv_cs3 lv_phi1 lv_phi2 lv_phir VDDD 0 read_controls period=48
 xbench E0 E4 OUTP OUTN lv_rst0 lv_rst1 lv_rst2 lv_rst3 lv_sel0 lv_sel1 lv_sel2 lv_sel3

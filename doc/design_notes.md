@@ -373,20 +373,30 @@ control reached the edge in a sequence that it could not leave. The supply deck 
 with a 0.1 ns step. The whole sample 4 then ran (worst step 0.165 mV), and sample 1 gave
 the same ten outputs to 0.1 uV and the same CPU time (109 s) with either first step.
 
-**6.9 Open: one supply sample finds no operating point on the extraction.** In runs ci5
+**6.9 One supply sample found no operating point on the extraction.** In runs ci5
 and ci6, fast_hot mismatch sample 8 of the supply bench stopped in its operating point
 (dynamic and true gmin stepping and source stepping failed, with singular-matrix warnings
-on internal nodes of the bias cell's rppd ladder), so supply_step has no value there and
-the channel's verdict is SIGNOFF FAIL. The other 35 samples ran, worst 0.258 mV. A copy of
-the sample cut to 200 ns failed the same way with a first step of 0.1, 0.2, 0.5 or 1 ns, a
-largest step of 1 ns, rshunt 1e10 or 1e12, itl1 1000, gmin 1e-11, 200 gmin and source
-steps, or KLU. ngspice's pseudo-transient operating point (optran, 10 ns with the
-supplies ramped over 5 ns) let the whole sample run, but the bench's measurement fails on a
-transient operating point (design review B-1), and rightly here: read 1 came out 65 mV
-below reads 2 to 4, so the channel had not reached its working state. That attempt was not
-kept. In run ci3, with the schematic sc_amp, every sample ran. The cause is not found yet;
-the next step is to compare this sample's operating point with that of a neighbouring seed
-and to give the bias core a defined starting state.
+on internal nodes of the bias cell's rppd ladder, and every node ended at NaN), so
+supply_step had no value there and the channel's verdict was SIGNOFF FAIL. The other 35
+samples ran, worst 0.258 mV. A copy of the sample cut to 200 ns failed the same way with a
+first step of 0.1, 0.2, 0.5 or 1 ns, a largest step of 1 ns, rshunt 1e10 or 1e12, itl1
+1000, gmin 1e-11, 200 gmin and source steps, or KLU. ngspice's pseudo-transient operating
+point (optran, 10 ns with the supplies ramped over 5 ns) let the whole sample run, but the
+bench's measurement fails on a transient operating point (design review B-1), and rightly
+here: it left VCM at 0.13 V instead of 1.30 V, because 10 ns is far shorter than the
+ladder's time constant with its decoupling capacitors, and read 1 came out 65 mV below
+reads 2 to 4. That attempt was not kept.
+Cause: the circuit has an operating point, but Newton's path from all-zero nodes does not
+reach it for this draw. A plain `op` of the neighbouring sample 7 converged at once (VCM
+1.296 V, VRST 2.520 V, VAB 2.447 V, VBN 0.903 V). Sample 8 converged in 3 s when either the
+three ladder taps or the bias core (PG, VBN, RS) were given those values as a nodeset, and
+reached the same VCM to 1 uV either way. Fix: the supply bench sets a nodeset on the
+ladder's taps at their divider ratios of VDDA (18, 34 and 35 units of 50). The ladder is
+linear and has a single solution, so this guess cannot place the bias core in another
+state, which a nodeset on the core could. With it, `signoff sim` of the supply bench at
+fast_hot (run sup_fh, 12 samples, extracted sc_amp, 23 CPU-min) gave all 12 values, sample
+8 0.199 mV through a normal operating point (gmin stepping completed), worst 0.258 mV at
+sample 3; samples 1, 3 and 12 gave the same ten outputs as in ci6 to 0.1 uV.
 
 Item 6.6 sets the schematic beside the first drawn layout; the final layout's figures,
 from run ci6, are in the README's results.
