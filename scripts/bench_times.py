@@ -6,8 +6,9 @@
 
 A deck's run folder holds run.sp, written as the run starts, and run.log (and post.log),
 written until it ends, so the run's time is the newest file's mtime less run.sp's. A command
-bench's folder holds command.log.cmd and command.log in the same way. ngspice runs on one
-thread, so a deck's wall time is also its CPU time, whatever else the machine does.
+bench's folder holds command.log.cmd and command.log in the same way. This is wall time;
+ngspice runs on one thread, so it equals the deck's CPU time only while the deck has a
+core to itself.
 """
 
 # start file and log of the two kinds of run folder

@@ -37,13 +37,12 @@ The signal path runs from the pixel electrodes to the differential output as sho
 
 ## 2. Results
 
-The channel's figures below come from run ci6, a whole `bash .ci/run` in a clean clone with
+The channel's figures below come from run ci7, a whole `bash .ci/run` in a clean clone with
 an empty HOME on 2026-12-23 (kreadcolumn design notes, section 7). Every row simulates the
 extracted sc_amp (C-only extraction of layout/sc_amp.tcl); the other cells are netlisted by
-xschem or hand-written SPICE. Run ci6 did not pass: fast_hot mismatch sample 8 of the
-supply bench found no operating point, so the supply row has no value there and the
-channel's verdict is SIGNOFF FAIL (design notes, item 6.9). Supply figures are the worst of
-the mismatch samples that ran (12, 12 and 11).
+xschem or hand-written SPICE. Run ci7 exited 0: the channel's verdict is SIGNOFF OPEN with
+only the model and flow rows of the next stage open, and sc_amp's is SIGNOFF PASS. Supply
+figures are the worst of 12 mismatch samples at each corner.
 
 ### 2.1 Channel
 
@@ -51,7 +50,7 @@ the mismatch samples that ran (12, 12 and 11).
 |--------------------------------------|---------|-----------|----------|-------|
 | conversion gain (6 to 12 uV/e-)      | 8.50    | 7.86      | 9.19     | met |
 | INL (1 % FS)                         | 0.026   | 0.009     | 0.064    | met |
-| supply step (1 mV, stretch 0.3 mV)   | 0.177   | 0.154     | 0.258 (11 of 12 samples) | fails: one sample has no operating point |
+| supply step (1 mV, stretch 0.3 mV)   | 0.177   | 0.154     | 0.258    | met, stretch met |
 | read noise at 70 C (220 e- rms)      | 189     | 196       | 182      | met, estimate |
 | PHI1 settling at 0 / 70 C (0.1 %)    | 0.017 / 0.014 | 0.005 / 0.024 | 0.021 / 0.025 | met |
 | PHI2 settling at 0 / 70 C (0.1 %)    | 0.0014 / 0.0014 | 0.0030 / 0.0042 | 0.0013 / 0.0011 | met |
@@ -73,7 +72,7 @@ cells.
 
 ### 2.2 Drawn amplifier
 
-The drawn sc_amp passed DRC, LVS and its own row in run ci6 (signoff/sc_amp.toml, SIGNOFF
+The drawn sc_amp passed DRC, LVS and its own row in run ci7 (signoff/sc_amp.toml, SIGNOFF
 PASS), all on the extracted layout. Its area is 25,586 um2 and the C-only extraction holds
 1,355 fF of wiring (design notes, section 6).
 
@@ -86,17 +85,17 @@ PASS), all on the extracted layout. Its area is 25,586 um2 and the C-only extrac
 ### 2.3 Supply step by placement
 
 Each judged read gets one 20 mV VDDA edge at one placement. The table below gives the
-differential output change of each placement over the mismatch samples of each corner in
-run ci6 (12, 12 and 11), in mV, as mean and sigma. The mean is the systematic part and the
+differential output change of each placement over the 12 mismatch samples of each corner
+in run ci7, in mV, as mean and sigma. The mean is the systematic part and the
 sigma the part that mismatch makes. On the extracted amplifier the edge during the row
 reset keeps a systematic part of -0.11 to -0.18 mV, which the schematic did not show.
 
 | Placement               | tt             | slow_cold      | fast_hot       |
 |-------------------------|----------------|----------------|----------------|
-| during the row reset    | -0.142 / 0.033 | -0.113 / 0.027 | -0.179 / 0.052 |
-| 5 ns before PHI2 ends   | 0.049 / 0.010  | 0.016 / 0.012  | 0.102 / 0.015  |
-| mid-PHI2                | 0.050 / 0.036  | 0.046 / 0.033  | 0.061 / 0.043  |
-| just after PHIR opens   | 0.049 / 0.035  | 0.042 / 0.031  | 0.064 / 0.041  |
+| during the row reset    | -0.142 / 0.033 | -0.113 / 0.027 | -0.181 / 0.050 |
+| 5 ns before PHI2 ends   | 0.049 / 0.010  | 0.016 / 0.012  | 0.100 / 0.015  |
+| mid-PHI2                | 0.050 / 0.036  | 0.046 / 0.033  | 0.060 / 0.041  |
+| just after PHIR opens   | 0.049 / 0.035  | 0.042 / 0.031  | 0.062 / 0.039  |
 
 ## 3. Use
 

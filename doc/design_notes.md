@@ -341,23 +341,30 @@ and the largest column-to-column gain spread 0.43 %. What is left of the crossta
 21,591 to 25,586 um^2. The channel's rows now simulate the extracted sc_amp.
 
 **6.6 Schematic against extracted.** The table below sets the channel's figures on the
-schematic (run ci3, wire loads from the extraction) beside those on the extracted sc_amp
-(`signoff sim` runs of the first drawn layout with the bias of item 6.4, before the shields
-and the full-width CS tracks). Supply on the extraction is the worse of two mismatch samples
-at tt, and power was not run on it. The extraction holds 861 fF of wiring on the first
-layout and 965 fF on the final one.
+schematic (run ci3, wire loads from the extraction) beside those on the first drawn layout
+(`signoff sim` runs with the bias of item 6.4, before the shields and the full-width CS
+tracks) and on the final layout of item 6.7 (run ci7, every row on the extraction). Supply
+on the first layout is the worse of two mismatch samples at tt, and power was not run on
+it. The extraction holds 861 fF of wiring on the first layout, 965 fF on the second
+(item 6.5) and 1,355 fF on the final one.
 
-| Figure                         | Schematic, tt / slow_cold / fast_hot | Extracted, tt / slow_cold / fast_hot |
-|--------------------------------|--------------------------------------|--------------------------------------|
-| conversion gain, uV/e-         | 8.99 / 8.27 / 9.77                   | 8.55 / 7.90 / 9.24                   |
-| PHI1 settling at 0 / 70 C, %   | 0.023 / 0.025, 0.011 / 0.013, 0.022 / 0.029 | 0.017 / 0.015, 0.007 / 0.019, 0.021 / 0.024 |
-| PHI2 settling, worst, %        | 0.0016 / 0.0080 / 0.0012             | 0.0014 / 0.0035 / 0.0013             |
-| DM phase margin, deg           | 83.6 / 84.1 / 82.9                   | 82.1 / 82.8 / 81.3                   |
-| CM phase margin, deg           | 83.4 / 83.3 / 83.6                   | 82.6 / 82.5 / 82.8                   |
-| start-up, us                   | 0.48 / 0.62 / 0.37                   | 0.47 / 0.62 / 0.36                   |
-| supply step, mV                | 0.097 / 0.092 / 0.109 (12 samples)   | 0.219 at tt (2 samples)              |
-| read noise at 70 C, e- rms     | 188 / 196 / 181                      | 189 at tt                            |
-| frame, pixels read             | 16 / 16 / 16                         | 8 / 12 / 7 (12 at tt on the final layout) |
+| Figure                         | Schematic, run ci3                   | First layout, extracted              | Final layout, extracted, run ci7     |
+|--------------------------------|--------------------------------------|--------------------------------------|--------------------------------------|
+| conversion gain, uV/e-         | 8.99 / 8.27 / 9.77                   | 8.55 / 7.90 / 9.24                   | 8.50 / 7.86 / 9.19                   |
+| PHI1 settling at 0 / 70 C, %   | 0.023 / 0.025, 0.011 / 0.013, 0.022 / 0.029 | 0.017 / 0.015, 0.007 / 0.019, 0.021 / 0.024 | 0.017 / 0.014, 0.005 / 0.024, 0.021 / 0.025 |
+| PHI2 settling, worst, %        | 0.0016 / 0.0080 / 0.0012             | 0.0014 / 0.0035 / 0.0013             | 0.0014 / 0.0042 / 0.0013             |
+| DM phase margin, deg           | 83.6 / 84.1 / 82.9                   | 82.1 / 82.8 / 81.3                   | 82.2 / 82.9 / 81.4                   |
+| CM phase margin, deg           | 83.4 / 83.3 / 83.6                   | 82.6 / 82.5 / 82.8                   | 82.6 / 82.4 / 82.7                   |
+| start-up, us                   | 0.48 / 0.62 / 0.37                   | 0.47 / 0.62 / 0.36                   | 0.47 / 0.62 / 0.36                   |
+| supply step, mV                | 0.097 / 0.092 / 0.109 (12 samples)   | 0.219 at tt (2 samples)              | 0.177 / 0.154 / 0.258 (12 samples)   |
+| read noise at 70 C, e- rms     | 188 / 196 / 181                      | 189 at tt                            | 189 / 196 / 182                      |
+| frame, pixels read             | 16 / 16 / 16                         | 8 / 12 / 7 (12 at tt on the second layout) | 16 / 16 / 16                   |
+| power at tt, mW                | 1.90                                 | not run                              | 1.91                                 |
+
+Figures are tt / slow_cold / fast_hot. On the final layout the conversion gain is 5 to 6 %
+lower than on the schematic at every corner (its cause was not separated), and the worst
+supply figure is 2.4 times the schematic's at fast_hot, mostly through the edge during the
+row reset (README, section 2.3); it stays within the 0.3 mV stretch.
 
 **6.8 Two supply samples stopped with 'timestep too small' on the extraction.** In run
 ci5, the first CI run with the channel's rows on the extracted sc_amp, fast_hot mismatch
@@ -397,9 +404,6 @@ state, which a nodeset on the core could. With it, `signoff sim` of the supply b
 fast_hot (run sup_fh, 12 samples, extracted sc_amp, 23 CPU-min) gave all 12 values, sample
 8 0.199 mV through a normal operating point (gmin stepping completed), worst 0.258 mV at
 sample 3; samples 1, 3 and 12 gave the same ten outputs as in ci6 to 0.1 uV.
-
-Item 6.6 sets the schematic beside the first drawn layout; the final layout's figures,
-from run ci6, are in the README's results.
 
 ## 7. Run times and CI
 
@@ -444,6 +448,21 @@ ran the sign-off with at most four decks at once and took 2,597 s of wall time a
 144 CPU-min: supply 102.5 min in 36 runs (2.8 a run), frame 13.1 min in 3 (4.4 a corner),
 power 12.2, inl 5.5, settle 2.4, gain 2.4, startup 1.0, noise 0.9, stab 0.2, the planted
 faults 131 s. It failed only on supply sample 8 at fast_hot (item 6.9).
+
+Run ci7 (commit 971583c, the supply deck with the ladder nodeset of item 6.9, started at
+15:19 on 2026-12-23, nothing else on the machine) exited 0 in 2,911 s of wall time and
+158 CPU-min: the channel's verdict SIGNOFF OPEN with only the model and flow rows open,
+sc_amp's SIGNOFF PASS, all three planted faults of the channel and the layout fault caught.
+Its bench times, as the report prints them (wall time of each run folder), were supply
+103.4 min in 36 runs, frame 19.7 in 3, power 16.5, inl 6.1, gain 2.9, settle 2.9, amp 1.4,
+noise 1.2, startup 1.1, stab 0.2, and the planted faults 140 s. The frame's three runs took
+6.3 (tt), 7.4 (slow_cold) and 6.1 min (fast_hot) of wall time beside three other decks, more
+than the 4.4 min a corner of ci6 on the same decks, so the machine ran slower in ci7. Their
+CPU time was then measured alone: `signoff sim` of the frame bench at each corner, the
+three corners at once, each under /usr/bin/time (runs frt_tt, frt_slow_cold and
+frt_fast_hot, extracted sc_amp), gave 4.4 (tt), 5.8 (slow_cold) and 4.2 CPU-min (fast_hot),
+user plus sys, with 16 pixels read at each. The frame is within its 6 CPU-min a corner,
+with 0.2 min to spare at slow_cold.
 
 **7.1 The frame bench overran its time with the transistor-level sequencer.** In run ci2
 the frame took 55 to 74 min a corner and CI 100.5 min on 8 cores, because the sequencer's
