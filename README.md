@@ -88,7 +88,8 @@ Each judged read gets one 20 mV VDDA edge at one placement. The table below give
 differential output change of each placement over the 12 mismatch samples of each corner
 in run ci7, in mV, as mean and sigma. The mean is the systematic part and the
 sigma the part that mismatch makes. On the extracted amplifier the edge during the row
-reset keeps a systematic part of -0.11 to -0.18 mV, which the schematic did not show.
+reset keeps a systematic part of -0.11 to -0.18 mV, which the schematic did not show in
+run ci3.
 
 | Placement               | tt             | slow_cold      | fast_hot       |
 |-------------------------|----------------|----------------|----------------|
