@@ -396,7 +396,8 @@ reads 2 to 4. That attempt was not kept.
 Cause: the circuit has an operating point, but Newton's path from all-zero nodes does not
 reach it for this draw. A plain `op` of the neighbouring sample 7 converged at once (VCM
 1.296 V, VRST 2.520 V, VAB 2.447 V, VBN 0.903 V). Sample 8 converged in 3 s when either the
-three ladder taps or the bias core (PG, VBN, RS) were given those values as a nodeset, and
+three ladder taps or the bias core (PG, VBN, RS) were given those values, rounded, as a
+nodeset, and
 reached the same VCM to 1 uV either way. Fix: the supply bench sets a nodeset on the
 ladder's taps at their divider ratios of VDDA (18, 34 and 35 units of 50). The ladder is
 linear and has a single solution, so this guess cannot place the bias core in another
@@ -457,8 +458,8 @@ Its bench times, as the report prints them (wall time of each run folder), were 
 103.4 min in 36 runs, frame 19.7 in 3, power 16.5, inl 6.1, gain 2.9, settle 2.9, amp 1.4,
 noise 1.2, startup 1.1, stab 0.2, and the planted faults 140 s. The frame's three runs took
 6.3 (tt), 7.4 (slow_cold) and 6.1 min (fast_hot) of wall time beside three other decks, more
-than the 4.4 min a corner of ci6 on the same decks, so the machine ran slower in ci7. Their
-CPU time was then measured alone: `signoff sim` of the frame bench at each corner, the
+than the 4.4 min a corner of ci6 on the same decks; the cause of that spread was not
+found. Their CPU time was then measured after ci7, with nothing else running: `signoff sim` of the frame bench at each corner, the
 three corners at once, each under /usr/bin/time (runs frt_tt, frt_slow_cold and
 frt_fast_hot, extracted sc_amp), gave 4.4 (tt), 5.8 (slow_cold) and 4.2 CPU-min (fast_hot),
 user plus sys, with 16 pixels read at each. The frame is within its 6 CPU-min a corner,
