@@ -12,7 +12,7 @@ CELLS       := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all build netlists typical test unit signoff overrange corners layout model datasheet \
-        sweep-ripple clean
+        sweep-ripple model-fault clean
 
 all: build
 
@@ -48,8 +48,29 @@ layout: layout-build
 	signoff run signoff/sc_amp.toml
 	$(MAKE) layout-png
 
-model datasheet sweep-ripple:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# ---- model, ripple sweep and datasheet ------------------------------------------------------
+# make model runs the model bench at every corner. The ripple sweep and the datasheet read the
+# recorded results of the last whole sign-off run in runs/results (make results RUN=name).
+MODEL_OUT  := build/model
+RESULTS    := runs/results
+RESULT_RUN  = $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(RESULTS)/run.toml)
+
+model: build
+	signoff sim -j $(SIGNOFF_JOBS) $(CONFIG) model --out $(MODEL_OUT)
+
+sweep-ripple:
+	$(PYTHON) model/sweep_ripple.py --run "$(RESULT_RUN)" --out doc/sweep_ripple.md \
+	    --png doc/img/sweep_ripple.png $(foreach corner,tt slow_cold fast_hot,$(RESULTS)/model_$(corner).json)
+
+datasheet: datasheet-build
+
+# The model-moving fault, recorded: the pixel MIM at half its area, in a copy of the tracked files.
+FAULT_COPY := build/model_fault
+model-fault:
+	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
+	git ls-files -z | rsync -a --from0 --files-from=- . $(FAULT_COPY)
+	cd $(FAULT_COPY) && patch -s -p1 < tests/faults/pixel_mim_half.patch && $(MAKE) -s build && \
+	    signoff sim -j 2 signoff/kreadcolumn.toml model --corner tt --out build/model
 
 # ---- leaf netlists from xschem --------------------------------------------------------------
 # xschem comments out the top cell's .subckt and .ends lines, so restore them for plain ngspice

@@ -155,6 +155,8 @@ let chain_e2 = ((2*$held_rms)^2 + $phi2_rms^2)/$cg_v^2
 let noise_e = sqrt(pixel_e2 + caps_v2/$cg_v^2 + chain_e2)
 let pixel_ktc_e = sqrt(pixel_e2)
 let chain_e = sqrt(chain_e2)
+let chain_uv = sqrt((2*$held_rms)^2 + $phi2_rms^2)*1e6
+let island_ff = ($island_p + $island_n)/2*1e15
 let node_ff = $node_f*1e15
 let csum_ff = (($island_p + $island_n)/2 - unit_f)*1e15
 let phir_ktc_e = sqrt($kt*($island_p + $island_n)/unit_f^2)/$cg_v
@@ -166,6 +168,8 @@ print pixel_ktc_e
 print chain_e
 print node_ff
 print csum_ff
+print island_ff
+print chain_uv
 print phir_ktc_e
 print noise_cg_uv
 print rppd_ktc_ratio

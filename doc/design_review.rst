@@ -194,13 +194,15 @@ says.
      - The model-moving fault goes into a block that stays schematic (pixel MIM at half
        area); the output-polarity fault moved from sc_amp's port line to the instance line
        in channel.spice.
-     - planted fault output_polarity (conv_gain); the model-moving fault comes with the
-       model and stays in signoff/pending.
+     - planted fault output_polarity (conv_gain) and planted fault pixel_mim_half
+       (conv_gain), whose effect on the model's C_pix and gain is recorded by make
+       model-fault (design notes, item 8.4).
    * - DR-23
      - Dropping ota and tgate from the cell list breaks the side runs that use them alone.
      - minor
      - They stay listed as schematics, and every row's deck instantiates sc_amp.
-     - signoff/kreadcolumn.toml; the noise bench's switch check.
+     - signoff/kreadcolumn.toml; the noise bench's switch check; the model bench's OTA run
+       (A0), which instantiates ota alone.
    * - DR-24
      - A loop cannot be broken inside a flat extracted cell.
      - minor

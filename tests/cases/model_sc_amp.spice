@@ -1,0 +1,17 @@
+* Hand-written excerpt in the form of Magic's extraction of sc_amp, for the model's tests
+.subckt sc_amp COL0 COLD OUTP OUTN PHIR VSS
+X1 tp0 COL0 cap_cmim l=8.1u w=8.1u
+X2 tp0 COL0 cap_cmim l=8.1u w=8.1u
+X3 tn0 COLD cap_cmim l=8.1u w=8.1u
+X4 tn0 COLD cap_cmim l=8.1u w=8.1u
+X9 sp OUTN cap_cmim l=8.1u w=8.1u
+X10 sn OUTP cap_cmim l=8.1u w=8.1u
+X11 VSS VSS cap_cmim l=8.1u w=8.1u
+X12 OUTN PHIR sp VSS sg13_hv_nmos ad=0.57p pd=3.38u as=1.02p ps=6.68u w=3u l=0.45u
+X13 sp OUTN tp0 VSS sg13_hv_nmos ad=0.57p pd=3.38u as=1.02p ps=6.68u w=3u l=0.45u
+Cw1 COL0 tp0 1.5e-15
+Cw2 OUTN sp 5e-15
+Cw3 sn OUTP 0.25f
+Cw4 VSS sp 15e-15
+Cw5 tp0 sp 2e-15
+.ends
