@@ -122,16 +122,25 @@ the kreadcolumn design notes, failures too.
 | `make frame-cells`     | the frame with the transistor-level sequencer at tt, against the co-simulated one |
 | `make shifter-crossing`| level shifter at VDDD 1.08 V, VDDA 3.6 V, sf devices, 0 C |
 | `make seq-bench`       | sequencer bench in Icarus |
+| `make flow-bench`      | the sequencer through the kit's stock OpenROAD flow, its slack at slow and fast corners, its violations, and the sequencer bench on the routed netlist |
+| `make model`           | the model bench at every corner: block runs, model figures and the model against a transistor gain run |
+| `make model-fault`     | the model bench at tt with the pixel MIM at half its area, in a copy |
+| `make sweep-ripple`    | the model under sinusoidal VDDA ripple, 1 kHz to 10 MHz, into doc/sweep_ripple.md |
+| `make results RUN=name`| copies a whole sign-off run's figures into runs/results |
+| `make datasheet`       | doc/datasheet.md and its plots, from runs/results |
 
-`make model`, `make datasheet` and `make sweep-ripple` are not built yet and stop with a
-message.
+The function of the routed sequencer is shown by the sequencer bench, run on the flow's
+final gate netlist against the same reference model as the RTL (the flow bench prints its
+failures, unknowns and cycles), and not by an equivalence check.
 
 The project needs the `signoff` command, which judges every row of the specification at
 each corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending, which CI prints. The
 project also needs ngspice with d_cosim, xschem, Yosys, Icarus Verilog, Magic, Netgen,
-KLayout and the IHP SG13G2 PDK under $PDK_ROOT, and pytest, which .ci/run installs. CI
-prints the time of each check and bench and its own CPU time.
+KLayout, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, the IHP SG13G2 PDK under
+$PDK_ROOT, and pytest and NumPy, which .ci/run installs. The datasheet's and the ripple
+sweep's plots need matplotlib. CI prints the time of each check and bench and its own CPU
+time.
 
 ## 4. Documents
 

@@ -522,3 +522,84 @@ INL within 0.021 % FS of the gear runs (0.287, 0.252 and 0.369 % FS against 0.30
 0.241 and 0.373 % FS). The looser reltol values were rejected because they
 move the outputs by more than a tenth of the frame's 1 % FS.
 
+
+## 8. Model and sequencer flow
+
+The model (model/channel_model.py) computes the conversion gain with the OTA's finite-gain
+term, the noise sum, the error of any VDDA waveform by placement and the dynamic range
+(60,000 e- over the noise). The model bench (model/model_bench.py) takes its parameters
+from block decks that it runs at the corner under test on the netlist that sign-off hands
+it, with the extracted sc_amp and the leaf schematics.
+
+| Parameter                 | Block run                                                   |
+|---------------------------|-------------------------------------------------------------|
+| C_pix, A_sf               | model/decks/pixel.sp: pixel array, sinks and row driver, 10,000 e- on a selected pixel |
+| A0, capacitor unit        | model/decks/ota.sp: ota alone at 1 Hz, one cap_cmim unit at 1 MHz |
+| Cs/Cf                     | the extracted sc_amp's MIM units and wiring capacitors between each summing-node island (SP with TP0, SN with TN0) and its column and output |
+| C_sum, chain noise        | the noise bench: summing-node capacitance as PHIR opens, less Cf, and the PHI1 and PHI2 integrals |
+| supply coupling           | the supply bench without mismatch: differential and OUTP change of each placement |
+| transistor gain           | the gain bench                                                |
+
+**8.1 The model reads 1.0 to 1.25 % high on the extracted amplifier.** `make model` (every
+corner, extracted sc_amp, 2026-12-23) gave cg_error_pct of 1.11 (tt), 1.00 (slow_cold)
+and 1.25 % (fast_hot), against the 2 % of the specification. The same bench on the
+schematic (`signoff sim --schematic`, tt) gave 0.17 %. A scratch copy of the gain run
+printed every node at both samples: the pixel node fell by 54.40 mV (the pixel run's
+C_pix gives 54.34 mV) and the column by A_sf times that, so the pixel side agrees within
+0.1 %, and the amplifier turned the differential column step into 1.887 times that at the
+output. The capacitors counted from the extraction give Cs/Cf = 1.912 on the signal side,
+and with the finite-gain term 1.910. Scratch copies of the amp bench, with only COL0 and
+COLD stepped, gave 1.888 for a single-ended step and 1.890 for a purely differential one,
+so the shortfall lies in the extracted amplifier and does not come from the input's common
+mode. A charge balance of both islands with every extracted wiring capacitor to COL0, COLD,
+OUTP and OUTN still predicts 1.911, and the folding node moved only 0.4 % of the output, so
+the cause was not isolated. It stays within the row at every corner.
+
+**8.2 The first model run read the supply placements one read late.** The supply deck
+echoes placements 0 to 3 and then the null read as placement 4, and the first model bench
+took placement 0 as the null read. The row-reset coupling was then lost and the null read
+showed as the PHIR placement (0.00005 mV). The coupling now maps placements 0 to 3 in
+order and fails when the null read reaches the supply bench's own 0.03 mV, and a test reads
+the recorded supply log's placements. The conversion gain was not affected.
+
+**8.3 The OTA alone had no operating point.** sc_cmfb holds CMC by charge, so the A0 deck
+holds the output common mode with a controlled source. With a gain of 100 in that loop, or
+without a nodeset at VCM on the four signal nodes, the operating point failed, and 1 Tohm
+output-to-input resistors made a divider with the 1e-12 S gmin of each node, so the inputs
+sat at half the outputs. The deck now uses a loop gain of 10 (the output common mode
+stays within 12 mV of VCM at tt), the nodeset and 1 Gohm, which loads an output by less
+than 1 % of its own resistance.
+
+**8.4 Model-moving fault.** `make model-fault` runs the model bench at tt in a copy with
+tests/faults/pixel_mim_half.patch applied (pixel MIM at 2.77 um square instead of
+3.92 um). On 2026-12-23 it gave C_pix 17.77 fF (29.49 fF without the patch), a model gain
+of 14.27 uV/e- (8.60) and a transistor gain of 14.11 uV/e- (8.50), so conv_gain fails
+above its 12 uV/e- while the model follows within 1.11 %. The same patch is the planted
+fault pixel_mim_half of the channel's sign-off, which must fail conv_gain.
+
+**8.5 Sequencer flow.** flow/run_flow.sh runs the kit's stock OpenROAD flow on the
+sequencer with flow/config.mk, one thread, then times the routed design in one OpenROAD
+session per corner (slow 1.08 V 125 C and fast 1.32 V -40 C Liberty of the kit, the
+flow's SPEF, 5 % derate early and late) and counts the detailed router's violations and
+check_antennas on the final design. Each control output carries the 60 fF of its wire,
+as in the top level, with 5 ns for the level shifter and driver behind it. The last run
+(2026-12-23) gave a setup slack of 6.20 ns (slow corner, recovery from rst_n), a hold
+slack of 0.0996 ns (fast corner, removal on head), no violation, and 0 failures and 0
+unknowns in 9,163 cycles of the sequencer bench on 6_final.v, the same count as on the
+RTL, in 80 CPU-s. 135 cells take 2,355 um2 in a 76 x 72 um core. The settings that
+mattered are listed below.
+
+| Setting                         | Reason |
+|---------------------------------|--------|
+| kit Liberty for typ, slow, fast | the platform's copies are an older revision with other pin capacitances |
+| CORNERS = slow fast             | the stock flow repairs one corner otherwise |
+| SKIP_CTS_REPAIR_TIMING, post_cts.tcl | the port budgets follow the tree, so the SDC is read again after CTS and repair runs there |
+| HOLD and SETUP_SLACK_MARGIN 0.1 | margin for the flow's estimate against the extracted layout |
+| CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 | Liberty's fanout limit of 8; five buffers in two levels, 60 ps skew at slow |
+| MAKE_TRACKS 0.48 / 0.42, layer adjustment 0.3 | the platform's tracks miss the cell grid |
+| fillers before detailed routing, no decaps | the router finishes clean in four passes |
+
+Two traps were met. A string redirect inside a file redirect stops OpenROAD with
+UTL-0102, so each report is captured to a string first. The clock tree's dummy load
+clkload0 drives nothing and is reported as unannotated, so the report reader accepts an
+unannotated driver only when it has no load.
