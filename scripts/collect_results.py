@@ -257,8 +257,10 @@ def collect(run, signoff, recorded, root=ROOT):
         read_values(recorded / name / "spec/values.csv", empty=True)
         files[copy] = read_text(recorded / name / "spec/values.csv")
 
-    # run record
-    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    # run record, dated by the channel's report, which the sign-off writes last
+    report_time = (Path(signoff) / "kreadcolumn/report.json").stat().st_mtime
+    date = datetime.datetime.fromtimestamp(report_time, datetime.timezone.utc)
+    date = date.strftime("%Y-%m-%d %H:%M UTC")
     parts = [toml_table("run", {"name": run, "commit": git_commit(), "date": date})]
     parts.append(toml_table("recorded", made))
     for config, report in reports.items():
