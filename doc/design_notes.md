@@ -465,6 +465,16 @@ frt_fast_hot, extracted sc_amp), gave 4.4 (tt), 5.8 (slow_cold) and 4.2 CPU-min 
 user plus sys, with 16 pixels read at each. The frame is within its 6 CPU-min a corner,
 with 0.2 min to spare at slow_cold.
 
+Run ci8 (commit 22f8c2f, the model, flow and datasheet stage, started at 19:54 on
+2026-12-23 while `make crossings` shared the machine for its first minutes) exited 0 in
+2,508 s of wall time and 150 CPU-min, with SIGNOFF PASS on both configurations and every
+planted fault caught (four of the channel, among them pixel_mim_half, and the layout
+fault). Its bench times were supply 89.0 min in 36 runs, power 13.6, frame 13.3, model
+12.1 in 3, inl 6.3, gain 3.0, settle 2.8, amp 1.4, flow 1.1, startup 1.0, noise 0.9 and
+stab 0.2, and the planted faults 133 s. The model bench is the second largest item after
+the supply bench, because its own supply run (nominal devices) takes 1.9 to 3.5 min a
+corner.
+
 **7.1 The frame bench overran its time with the transistor-level sequencer.** In run ci2
 the frame took 55 to 74 min a corner and CI 100.5 min on 8 cores, because the sequencer's
 1,406 transistors cost about 570 CPU s per simulated microsecond against about 40 s for the
@@ -541,8 +551,8 @@ it, with the extracted sc_amp and the leaf schematics.
 | transistor gain           | the gain bench                                                |
 
 **8.1 The model reads 1.0 to 1.25 % high on the extracted amplifier.** `make model` (every
-corner, extracted sc_amp, 2026-12-23) gave cg_error_pct of 1.11 (tt), 1.00 (slow_cold)
-and 1.25 % (fast_hot), against the 2 % of the specification. The same bench on the
+corner, extracted sc_amp, 2026-12-23) and run ci8 gave cg_error_pct of 1.11 (tt), 1.00
+(slow_cold) and 1.25 % (fast_hot), against the 2 % of the specification. The same bench on the
 schematic (`signoff sim --schematic`, tt) gave 0.17 %. A scratch copy of the gain run
 printed every node at both samples: the pixel node fell by 54.40 mV (the pixel run's
 C_pix gives 54.34 mV) and the column by A_sf times that, so the pixel side agrees within
