@@ -210,8 +210,9 @@ def csv_text(header, rows):
     return stream.getvalue()
 
 
-def git_commit():
-    done = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True,
+def git_commit(folder):
+    """The commit of the checkout that holds the sign-off folder, which made the run."""
+    done = subprocess.run(["git", "rev-parse", "HEAD"], cwd=folder, capture_output=True,
                           text=True)
     if done.returncode != 0:
         raise ResultError(f"git rev-parse HEAD failed: {done.stderr.strip()}")
@@ -261,7 +262,7 @@ def collect(run, signoff, recorded, root=ROOT):
     report_time = (Path(signoff) / "kreadcolumn/report.json").stat().st_mtime
     date = datetime.datetime.fromtimestamp(report_time, datetime.timezone.utc)
     date = date.strftime("%Y-%m-%d %H:%M UTC")
-    parts = [toml_table("run", {"name": run, "commit": git_commit(), "date": date})]
+    parts = [toml_table("run", {"name": run, "commit": git_commit(signoff), "date": date})]
     parts.append(toml_table("recorded", made))
     for config, report in reports.items():
         checks = report["checks"]
@@ -275,7 +276,9 @@ def collect(run, signoff, recorded, root=ROOT):
         parts.append(toml_table(f"sources.{config}", bench_sources(signoff / config / "spec")))
     for name in RECORDED:
         parts.append(toml_table(f"sources.{name}", bench_sources(recorded / name / "spec")))
-    files["run.toml"] = "\n".join(parts)
+    banner = ("# written by scripts/collect_results.py (make results); the other files here are\n"
+              "# copies that it made from the same run\n")
+    files["run.toml"] = banner + "\n".join(parts)
     return files
 
 
