@@ -24,7 +24,7 @@ The signal path runs from the pixel electrodes to the differential output as sho
 
 | Block         | Source                  | Content |
 |---------------|-------------------------|---------|
-| pixel         | xschem/pixel.sch        | hv PMOS hard reset, hv NMOS follower and select, cap_cmim node (29 fF), hv NMOS over-range clamp from VAB |
+| pixel         | xschem/pixel.sch        | hv PMOS hard reset, hv NMOS follower and select, cap_cmim node (29.5 fF at tt in the model bench of run ci8), hv NMOS over-range clamp from VAB |
 | col_sink      | xschem/col_sink.sch     | cascoded hv NMOS sink, 1.5 unit currents |
 | level_shifter | xschem/level_shifter.sch| 1.2 V to 3.3 V, cross-coupled hv PMOS with hv NMOS pull-downs |
 | ota           | xschem/ota.sch          | folded cascode, hv PMOS input pair, fully differential |
@@ -39,8 +39,10 @@ The signal path runs from the pixel electrodes to the differential output as sho
 
 The channel's figures below come from run ci8, a whole `bash .ci/run` in a clean clone with
 an empty HOME on 2026-12-23 (commit 22f8c2f, kreadcolumn design notes, section 7). Every
-row simulates the extracted sc_amp (C-only extraction of layout/sc_amp.tcl); the other cells
-are netlisted by xschem or hand-written SPICE. Run ci8 exited 0, and both configurations
+circuit row simulates the extracted sc_amp (C-only extraction of layout/sc_amp.tcl) with the
+other cells netlisted by xschem or hand-written SPICE. The model row compares the model
+with a transistor gain run on the same netlist, the sequencer bench runs the RTL in
+Icarus, and the flow rows judge the routed gate netlist. Run ci8 exited 0, and both configurations
 gave SIGNOFF PASS (kreadcolumn and sc_amp). Supply figures are the worst of 12 mismatch
 samples at each corner. The datasheet (doc/datasheet.md, from `make datasheet`) gives every
 figure with its source.
@@ -61,8 +63,8 @@ figure with its source.
 | frame, pixels read (16)              | 16      | 16        | 16       | met |
 | power at tt, one row of READ (3 mW)  | 1.91    |           |          | met |
 | model against transistors (2 %)      | 1.11    | 1.00      | 1.25     | met, model |
-| sequencer bench                      | 0 failures, 0 unknowns | | | met |
-| routed sequencer, setup / hold slack (0 ns) | 6.20 / 0.0996 | | | met, slow and fast corners |
+| sequencer bench (RTL)                | 0 failures, 0 unknowns | | | met |
+| routed sequencer, setup / hold slack (0 ns) | 6.20 / 0.0996 | | | met, worse of slow and fast corners |
 | routed sequencer, violations (0)     | 0       |           |          | met |
 
 The model (model/, `make model`) takes its parameters from block runs that its bench makes

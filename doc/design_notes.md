@@ -613,3 +613,14 @@ Two traps were met. A string redirect inside a file redirect stops OpenROAD with
 UTL-0102, so each report is captured to a string first. The clock tree's dummy load
 clkload0 drives nothing and is reported as unannotated, so the report reader accepts an
 unannotated driver only when it has no load.
+
+**8.6 The crossings left no figure for the datasheet.** runs/recorded.toml held no row for
+the gain, settle, stab, startup and supply benches, so `make crossings` printed their
+figures but wrote only a header to its values.csv, which the datasheet reads. The file now
+has one row for each of those figures at the nine crossings, with the specification's
+limits, and the rerun of 2026-12-23 gave the figures of item 5.3.
+
+**8.7 The first results of run ci8 named the wrong commit and time.** scripts/collect_results.py
+took the commit of the checkout that it ran in and the time of the copy. It now takes the
+commit of the checkout that holds the sign-off folder (22f8c2f for run ci8) and the time of
+the channel's report, which the sign-off writes last.
