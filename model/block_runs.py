@@ -12,11 +12,15 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+
+import measure                                 # noqa: E402
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
-STEP_LINE = re.compile(rf"^\s*step\s+(\d+)\s+({NUMBER})\s+({NUMBER})\s*$")
 ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)", re.IGNORECASE)
 
 OSDI_MODELS = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
@@ -48,20 +52,19 @@ def read_figures(text, names):
 
 def read_steps(text, reads=5):
     """Supply deck lines 'step N delta_d delta_p', in volts, one for each placement."""
+    try:
+        rows = measure.records(text, "step", 3)
+    except measure.MeasureError as error:
+        raise BlockRunError(f"supply steps: {error}") from None
     steps = {}
-    for line in text.splitlines():
-        match = STEP_LINE.match(line)
-        if match:
-            read = int(match.group(1))
-            if read in steps:
-                raise BlockRunError(f"step {read} is printed twice")
-            steps[read] = (float(match.group(2)), float(match.group(3)))
-    missing = [str(read) for read in range(reads) if read not in steps]
-    if missing:
-        raise BlockRunError("supply steps not printed: " + ", ".join(missing))
-    for read, pair in steps.items():
-        if not all(math.isfinite(value) for value in pair):
-            raise BlockRunError(f"supply step {read} is not a number")
+    for row in rows:
+        number = int(row[0])
+        if number in steps:
+            raise BlockRunError(f"step {number} is printed twice")
+        steps[number] = (row[1], row[2])
+    if sorted(steps) != list(range(reads)):
+        raise BlockRunError(f"supply steps: expected placements 0 to {reads - 1}, found "
+                            f"{sorted(steps)}")
     return steps
 
 
@@ -137,10 +140,10 @@ def run_deck(name, deck, folder, header, netlist, names, pdk_root=None):
     for line in log.splitlines():
         if ERROR_LINE.match(line):
             raise BlockRunError(f"{name}: {line.strip()}")
-    # Newton, gmin and source stepping all failed before this fallback, whose state is not
-    # the circuit's operating point
-    if "Transient op started" in log:
-        raise BlockRunError(f"{name}: the operating point fell back to a transient")
+    try:
+        measure.operating_point(log)
+    except measure.MeasureError as error:
+        raise BlockRunError(f"{name}: {error}") from None
     return log, read_figures(log, names)
 
 

@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 STEP_V = 0.02
 UNIT_SIZE = 8.1e-6
 # the supply bench's own bound on the null read, below which the two runs agree
-NULL_LIMIT_V = 0.03e-3
+NULL_LIMIT_V = runs.measure.NULL_LIMIT_MV * 1e-3
 
 
 def environment():

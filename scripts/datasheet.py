@@ -16,6 +16,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import collect_results as results              # noqa: E402
+import measure                                 # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP_MV = 20.0
@@ -139,14 +140,16 @@ def inl_residue(points):
     if len(points) < 3:
         raise DatasheetError("INL needs at least three points")
     charges = [charge for charge, _ in points]
-    low, high = charges.index(min(charges)), charges.index(max(charges))
-    (q0, v0), (q1, v1) = points[low], points[high]
-    if q1 == q0 or v1 == v0:
+    outputs = [output for _, output in points]
+    try:
+        slope, offset = measure.end_points(charges, outputs)
+    except ZeroDivisionError:
+        raise DatasheetError("INL end points are equal") from None
+    full_scale = abs(slope) * (max(charges) - min(charges))
+    if full_scale == 0:
         raise DatasheetError("INL end points are equal")
-    slope = (v1 - v0) / (q1 - q0)
-    full_scale = abs(v1 - v0)
-    return [100.0 * (output - (v0 + slope * (charge - q0))) / full_scale
-            for charge, output in points]
+    return [100.0 * deviation / full_scale
+            for deviation in measure.deviations(charges, outputs, slope, offset)]
 
 
 def read_inl_csv(path):
