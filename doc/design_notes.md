@@ -475,6 +475,14 @@ stab 0.2, and the planted faults 133 s. The model bench is the second largest it
 the supply bench, because its own supply run (nominal devices) takes 1.9 to 3.5 min a
 corner.
 
+Run ci9 repeated the whole `bash .ci/run` on commit 9abe2d7 (the datasheet, results and the
+model's use of the bench readers of scripts/measure.py), started at 21:15 on 2026-12-23
+with nothing else on the machine. It exited 0 in 2,657 s of wall time and 158 CPU-min with
+SIGNOFF PASS on both configurations and every planted fault caught, and gave the same
+figure for every row as run ci8. Its bench times were supply 96.5 min in 36 runs, power
+14.0, frame 13.9, model 11.2, inl 5.3, gain 2.6, settle 2.4, flow 1.4, startup 1.1,
+noise 1.0 and stab 0.2, and the planted faults 160 s.
+
 **7.1 The frame bench overran its time with the transistor-level sequencer.** In run ci2
 the frame took 55 to 74 min a corner and CI 100.5 min on 8 cores, because the sequencer's
 1,406 transistors cost about 570 CPU s per simulated microsecond against about 40 s for the
