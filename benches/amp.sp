@@ -42,7 +42,10 @@ rcol0 colsig COL0 2k
 rcol1 colsig COL1 2k
 rcol2 colsig COL2 2k
 rcol3 colsig COL3 2k
-rcold coldark COLD 2k
+rcold0 coldark COLD0 2k
+rcold1 coldark COLD1 2k
+rcold2 coldark COLD2 2k
+rcold3 coldark COLD3 2k
 
 * ---- controls -----------------------------------------------------------------------------
 * PHIR and every CS start closed, as in the sequencer's reset state.
@@ -60,7 +63,7 @@ xclk lv_cs0 lv_cs1 lv_cs2 lv_cs3 lv_phi1 lv_phi2 lv_phir
 + CS0 CS1 CS2 CS3 CSB0 CSB1 CSB2 CSB3 PHI1 PHI1B PHI2 PHI2B PHIR PHIRB VDDD VDDA 0 clk_driver
 
 * ---- amplifier, loop-break ports joined as in the channel ---------------------------------
-xamp COL0 COL1 COL2 COL3 COLD OUTP OUTN OUTP OUTN CMC CMC CS0 CS1 CS2 CS3
+xamp COL0 COL1 COL2 COL3 COLD0 COLD1 COLD2 COLD3 OUTP OUTN OUTP OUTN CMC CMC CS0 CS1 CS2 CS3
 + CSB0 CSB1 CSB2 CSB3 PHIR PHIRB PHI1 PHI1B PHI2 PHI2B VCM VBP VBPC VBN VBNC VBCM VDDA 0
 + sc_amp
 xloadp OUTP 0 sampler
@@ -71,10 +74,10 @@ xloadn OUTN 0 sampler
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(col0) v(cold) v(xamp.tp0) v(xamp.tn0)
+save v(outp) v(outn) v(col0) v(cold0) v(xamp.tp0) v(xamp.tn0)
 tran 0.5n $&tstop
 let vdiff = v(outp) - v(outn)
-let held = v(col0) - v(xamp.tp0) - v(cold) + v(xamp.tn0)
+let held = v(col0) - v(xamp.tp0) - v(cold0) + v(xamp.tn0)
 meas tran held_start find held at=$&start1
 meas tran held_early find held at=$&early1
 meas tran held_final find held at=$&final1

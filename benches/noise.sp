@@ -70,7 +70,7 @@ cgroundp OUTP 0 1e-21
 cgroundn OUTN 0 1e-21
 
 * ---- charge held on the twin Cs of column 0 -----------------------------------------------
-eheld held 0 vol='v(xbench.xchannel.xamp.tp0) - v(xbench.xchannel.col0) - v(xbench.xchannel.xamp.tn0) + v(xbench.xchannel.cold)'
+eheld held 0 vol='v(xbench.xchannel.xamp.tp0) - v(xbench.xchannel.col0) - v(xbench.xchannel.xamp.tn0) + v(xbench.xchannel.cold0)'
 
 * ---- side checks of the kit's noise models ------------------------------------------------
 vcheck scheck 0 dc 1.2 ac 1

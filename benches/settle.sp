@@ -53,10 +53,10 @@ xcharge4 E4 0 ase_pulse electrons=60000 ton={4*tick} tw=60n
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xbench.xchannel.col0) v(xbench.xchannel.cold) v(xbench.xchannel.xamp.sp) v(xbench.xchannel.xamp.sn)
+save v(outp) v(outn) v(xbench.xchannel.col0) v(xbench.xchannel.cold0) v(xbench.xchannel.xamp.sp) v(xbench.xchannel.xamp.sn)
 tran 1n $&tstop
 let vdiff = v(outp) - v(outn)
-let held = v(xbench.xchannel.col0) - v(xbench.xchannel.xamp.sp) - v(xbench.xchannel.cold) + v(xbench.xchannel.xamp.sn)
+let held = v(xbench.xchannel.col0) - v(xbench.xchannel.xamp.sp) - v(xbench.xchannel.cold0) + v(xbench.xchannel.xamp.sn)
 meas tran held_start find held at=$&start1
 meas tran held_early find held at=$&early1
 meas tran held_final find held at=$&final1

@@ -21,14 +21,17 @@ rcol0 colsrc COL0 2k
 rcol1 colsrc COL1 2k
 rcol2 colsrc COL2 2k
 rcol3 colsrc COL3 2k
-rcold colsrc COLD 2k
+rcold0 colsrc COLD0 2k
+rcold1 colsrc COLD1 2k
+rcold2 colsrc COLD2 2k
+rcold3 colsrc COLD3 2k
 
 * ---- switch levels in PHI2 of column 0 ----------------------------------------------------
 vhigh ON 0 {vdd}
 vlow OFF 0 0
 
 * ---- amplifier and its loads --------------------------------------------------------------
-xamp COL0 COL1 COL2 COL3 COLD OUTP OUTN AOP AON CMC CMI
+xamp COL0 COL1 COL2 COL3 COLD0 COLD1 COLD2 COLD3 OUTP OUTN AOP AON CMC CMI
 + ON OFF OFF OFF OFF ON ON ON
 + OFF ON OFF ON ON OFF VCM VBP VBPC VBN VBNC VBCM VDDA 0 sc_amp
 xloadp OUTP 0 sampler

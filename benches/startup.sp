@@ -53,12 +53,12 @@ xase12 E12 0 ase
 xase13 E13 0 ase
 xase14 E14 0 ase
 xase15 E15 0 ase
-xdark0 ED0 0 ase
-xdark1 ED1 0 ase
-xdark2 ED2 0 ase
-xdark3 ED3 0 ase
+xdark0 ED0 0 ase units=4
+xdark1 ED1 0 ase units=4
+xdark2 ED2 0 ase units=4
+xdark3 ED3 0 ase units=4
 xarray E0 E1 E2 E3 E4 E5 E6 E7 E8 E9 E10 E11 E12 E13 E14 E15 ED0 ED1 ED2 ED3
-+ COL0 COL1 COL2 COL3 COLD 0 0 0 0 0 0 0 VDDA VRST VAB VDDA 0 pixel_array
++ COL0 COL1 COL2 COL3 COLD0 COLD1 COLD2 COLD3 0 0 0 0 0 0 0 VDDA VRST VAB VDDA 0 pixel_array
 
 * ---- column sinks -------------------------------------------------------------------------
 * sink 0 returns through the current sense
@@ -67,10 +67,13 @@ vsense SINK0 0 dc 0
 xsink1 COL1 VBN VBNC 0 col_sink
 xsink2 COL2 VBN VBNC 0 col_sink
 xsink3 COL3 VBN VBNC 0 col_sink
-xsinkd COLD VBN VBNC 0 col_sink
+xsinkd0 COLD0 VBN VBNC 0 col_sink
+xsinkd1 COLD1 VBN VBNC 0 col_sink
+xsinkd2 COLD2 VBN VBNC 0 col_sink
+xsinkd3 COLD3 VBN VBNC 0 col_sink
 
 * ---- amplifier in the reset state: PHIR and every CS closed -------------------------------
-xamp COL0 COL1 COL2 COL3 COLD OUTP OUTN OUTP OUTN CMC CMC
+xamp COL0 COL1 COL2 COL3 COLD0 COLD1 COLD2 COLD3 OUTP OUTN OUTP OUTN CMC CMC
 + VDDA VDDA VDDA VDDA 0 0 0 0
 + VDDA 0 0 VDDA 0 VDDA VCM VBP VBPC VBN VBNC VBCM VDDA 0 sc_amp
 xloadp OUTP 0 sampler

@@ -39,7 +39,7 @@ def amplifier_capacitors(netlist_text, unit_f):
     """Cs and Cf of column 0 on each side, MIM units and wiring, from the extraction."""
     lines = runs.subckt_lines(netlist_text, "sc_amp")
     sides = {"p": ({"tp0", "sp"}, {"col0"}, {"outn"}),
-             "n": ({"tn0", "sn"}, {"cold"}, {"outp"})}
+             "n": ({"tn0", "sn"}, {"cold0"}, {"outp"})}
     result = {}
     for side, (island, column, output) in sides.items():
         cs, cs_units = runs.capacitance_between(lines, island, column, unit_f, UNIT_SIZE)

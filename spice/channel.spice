@@ -15,13 +15,16 @@
 
 * ---- pixels and column sinks --------------------------------------------------------------
 xarray E0 E1 E2 E3 E4 E5 E6 E7 E8 E9 E10 E11 E12 E13 E14 E15 ED0 ED1 ED2 ED3
-+ COL0 COL1 COL2 COL3 COLD RSTB0 RSTB1 RSTB2 RSTB3 SEL0 SEL1 SEL2 SEL3 VRST VAB VDDA VSS
++ COL0 COL1 COL2 COL3 COLD0 COLD1 COLD2 COLD3 RSTB0 RSTB1 RSTB2 RSTB3 SEL0 SEL1 SEL2 SEL3 VRST VAB VDDA VSS
 + pixel_array
 xsink0 COL0 VBN VBNC VSS col_sink
 xsink1 COL1 VBN VBNC VSS col_sink
 xsink2 COL2 VBN VBNC VSS col_sink
 xsink3 COL3 VBN VBNC VSS col_sink
-xsinkd COLD VBN VBNC VSS col_sink
+xsinkd0 COLD0 VBN VBNC VSS col_sink
+xsinkd1 COLD1 VBN VBNC VSS col_sink
+xsinkd2 COLD2 VBN VBNC VSS col_sink
+xsinkd3 COLD3 VBN VBNC VSS col_sink
 
 * ---- bias and references ------------------------------------------------------------------
 xbias VDDA VSS VBN VBNC VBP VBPC VBCM VCM VRST VAB bias
@@ -34,7 +37,7 @@ xclk lv_cs0 lv_cs1 lv_cs2 lv_cs3 lv_phi1 lv_phi2 lv_phir
 
 * ---- amplifier ----------------------------------------------------------------------------
 * loop-break ports joined here
-xamp COL0 COL1 COL2 COL3 COLD OUTP OUTN OUTP OUTN CMC CMC CS0 CS1 CS2 CS3
+xamp COL0 COL1 COL2 COL3 COLD0 COLD1 COLD2 COLD3 OUTP OUTN OUTP OUTN CMC CMC CS0 CS1 CS2 CS3
 + CSB0 CSB1 CSB2 CSB3 PHIR PHIRB PHI1 PHI1B PHI2 PHI2B VCM VBP VBPC VBN VBNC VBCM VDDA VSS
 + sc_amp
 .ends channel

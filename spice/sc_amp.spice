@@ -5,9 +5,11 @@
 * the switch side of each Cs and the summing node of each Cf. Bottom plates sit on the
 * driven column and output nodes, where their larger parasitic does no harm.
 
-.subckt sc_amp COL0 COL1 COL2 COL3 COLD OUTP OUTN AOP AON CMC CMI CS0 CS1 CS2 CS3
+.subckt sc_amp COL0 COL1 COL2 COL3 COLD0 COLD1 COLD2 COLD3 OUTP OUTN AOP AON CMC CMI CS0 CS1 CS2 CS3
 + CSB0 CSB1 CSB2 CSB3 PHIR PHIRB PHI1 PHI1B PHI2 PHI2B VCM VBP VBPC VBN VBNC VBCM VDDA VSS
 * PHI1 and PHI1B are not used inside, because PHIR with every CS closed is the sampling phase.
+* Each Cs_n[c] takes its own dark line COLD[c], so it sees one follower, one sink and one
+* line, exactly as its twin Cs_p[c] does.
 * AOP, AON and CMI are loop-break ports: the OTA drives AOP and AON and takes its
 * common-mode control from CMI. The level above joins AOP to OUTP, AON to OUTN and CMI to
 * CMC, and the stability bench breaks the loops there, because the extracted cell is flat.
@@ -15,20 +17,20 @@
 * ---- sampling capacitors, two units each ----------------------------------------------
 xcsp0_0 TP0 COL0 cap_cmim w=8.1u l=8.1u
 xcsp0_1 TP0 COL0 cap_cmim w=8.1u l=8.1u
-xcsn0_0 TN0 COLD cap_cmim w=8.1u l=8.1u
-xcsn0_1 TN0 COLD cap_cmim w=8.1u l=8.1u
+xcsn0_0 TN0 COLD0 cap_cmim w=8.1u l=8.1u
+xcsn0_1 TN0 COLD0 cap_cmim w=8.1u l=8.1u
 xcsp1_0 TP1 COL1 cap_cmim w=8.1u l=8.1u
 xcsp1_1 TP1 COL1 cap_cmim w=8.1u l=8.1u
-xcsn1_0 TN1 COLD cap_cmim w=8.1u l=8.1u
-xcsn1_1 TN1 COLD cap_cmim w=8.1u l=8.1u
+xcsn1_0 TN1 COLD1 cap_cmim w=8.1u l=8.1u
+xcsn1_1 TN1 COLD1 cap_cmim w=8.1u l=8.1u
 xcsp2_0 TP2 COL2 cap_cmim w=8.1u l=8.1u
 xcsp2_1 TP2 COL2 cap_cmim w=8.1u l=8.1u
-xcsn2_0 TN2 COLD cap_cmim w=8.1u l=8.1u
-xcsn2_1 TN2 COLD cap_cmim w=8.1u l=8.1u
+xcsn2_0 TN2 COLD2 cap_cmim w=8.1u l=8.1u
+xcsn2_1 TN2 COLD2 cap_cmim w=8.1u l=8.1u
 xcsp3_0 TP3 COL3 cap_cmim w=8.1u l=8.1u
 xcsp3_1 TP3 COL3 cap_cmim w=8.1u l=8.1u
-xcsn3_0 TN3 COLD cap_cmim w=8.1u l=8.1u
-xcsn3_1 TN3 COLD cap_cmim w=8.1u l=8.1u
+xcsn3_0 TN3 COLD3 cap_cmim w=8.1u l=8.1u
+xcsn3_1 TN3 COLD3 cap_cmim w=8.1u l=8.1u
 
 * ---- column switches, one pair per CS line ---------------------------------------------
 xswp0 TP0 SP CS0 CSB0 VDDA VSS tgate

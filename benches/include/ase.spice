@@ -3,11 +3,12 @@
 * ------------------------------------------------------------------------------------------
 * Electrons are collected, so the current leaves the pixel node and the node falls. A charge
 * arrives as a pulse of width tw starting at ton, with 1 ns edges; ipulse is set so that the
-* pulse carries exactly the given number of electrons.
+* pulse carries exactly the given number of electrons. A dark pixel's electrode covers four
+* pixel units (units=4), so its dark current and a-Se capacitance are four times a pixel's.
 
-.subckt ase E VSS electrons=0 ton=1u tw=100n
-idark E VSS dc 1p
-cse   E VSS 0.2f
+.subckt ase E VSS electrons=0 ton=1u tw=100n units=1
+idark E VSS dc {units*1p}
+cse   E VSS {units*0.2f}
 xpulse E VSS ase_pulse electrons={electrons} ton={ton} tw={tw}
 .ends ase
 

@@ -28,10 +28,10 @@ xase12 E12 VSS ase
 xase13 E13 VSS ase
 xase14 E14 VSS ase
 xase15 E15 VSS ase
-xdark0 ED0 VSS ase
-xdark1 ED1 VSS ase
-xdark2 ED2 VSS ase
-xdark3 ED3 VSS ase
+xdark0 ED0 VSS ase units=4
+xdark1 ED1 VSS ase units=4
+xdark2 ED2 VSS ase units=4
+xdark3 ED3 VSS ase units=4
 
 * ---- channel and loads --------------------------------------------------------------------
 xchannel E0 E1 E2 E3 E4 E5 E6 E7 E8 E9 E10 E11 E12 E13 E14 E15 ED0 ED1 ED2 ED3

@@ -22,8 +22,8 @@ xase12 E12 VSS ase electrons=24000 ton={ton} tw={tw}
 xase13 E13 VSS ase electrons=48000 ton={ton} tw={tw}
 xase14 E14 VSS ase electrons=16000 ton={ton} tw={tw}
 xase15 E15 VSS ase electrons=32000 ton={ton} tw={tw}
-xdark0 ED0 VSS ase
-xdark1 ED1 VSS ase
-xdark2 ED2 VSS ase
-xdark3 ED3 VSS ase
+xdark0 ED0 VSS ase units=4
+xdark1 ED1 VSS ase units=4
+xdark2 ED2 VSS ase units=4
+xdark3 ED3 VSS ase units=4
 .ends frame_pattern

@@ -42,7 +42,7 @@ xrow lv_rst0 lv_rst1 lv_rst2 lv_rst3 lv_sel0 lv_sel1 lv_sel2 lv_sel3
 
 * ---- pixels, sensors and sinks ------------------------------------------------------------
 xarray E0 E1 E2 E3 E4 E5 E6 E7 E8 E9 E10 E11 E12 E13 E14 E15 ED0 ED1 ED2 ED3
-+ COL0 COL1 COL2 COL3 COLD RSTB0 RSTB1 RSTB2 RSTB3 SEL0 SEL1 SEL2 SEL3 VRST VAB VDDA 0
++ COL0 COL1 COL2 COL3 COLD0 COLD1 COLD2 COLD3 RSTB0 RSTB1 RSTB2 RSTB3 SEL0 SEL1 SEL2 SEL3 VRST VAB VDDA 0
 + pixel_array
 xase0  E0  0 ase
 xase1  E1  0 ase
@@ -60,15 +60,18 @@ xase12 E12 0 ase
 xase13 E13 0 ase
 xase14 E14 0 ase
 xase15 E15 0 ase
-xdark0 ED0 0 ase
-xdark1 ED1 0 ase
-xdark2 ED2 0 ase
-xdark3 ED3 0 ase
+xdark0 ED0 0 ase units=4
+xdark1 ED1 0 ase units=4
+xdark2 ED2 0 ase units=4
+xdark3 ED3 0 ase units=4
 xsink0 COL0 VBN VBNC 0 col_sink
 xsink1 COL1 VBN VBNC 0 col_sink
 xsink2 COL2 VBN VBNC 0 col_sink
 xsink3 COL3 VBN VBNC 0 col_sink
-xsinkd COLD VBN VBNC 0 col_sink
+xsinkd0 COLD0 VBN VBNC 0 col_sink
+xsinkd1 COLD1 VBN VBNC 0 col_sink
+xsinkd2 COLD2 VBN VBNC 0 col_sink
+xsinkd3 COLD3 VBN VBNC 0 col_sink
 xcharge E0 0 ase_pulse electrons={charge} ton={tinject} tw=60n
 
 .csparam tstop={tafter} tbefore={tbefore} tafter={tafter} electrons={charge}
