@@ -2,13 +2,14 @@
 * ------------------------------------------------------------------------------------------
 * amp.sp  settling of the drawn amplifier alone
 * ------------------------------------------------------------------------------------------
-* Every column is driven through 2 kohm, the follower's source impedance, and the four
-* active columns take a full-scale step together at the start of PHI1, the worst charge
-* the OTA has to absorb. The dark column stays at the reset level. The columns return to
-* the reset level before the transfer of column 0. Each phase is judged 80 ns after it
-* starts against its value at 500 ns, as a share of the step it settles: PHI1 on the
-* voltage that the column 0 twins hold, PHI2 on the differential output. The controls come
-* from kit buffers and the real level shifters, the biases from the bias cell.
+* Every column line is driven through 9 kohm, the output impedance of a pixel follower with
+* its sink at slow_cold (8.9 kohm; 8.2 at tt, 7.8 at fast_hot). The four active lines take
+* a full-scale step together at the start of PHI1, the most charge the OTA has to absorb,
+* while the four dark lines stay at the dark level. The active lines return to the reset
+* level before the transfer of column 0. Each phase is judged 80 ns after it starts against
+* its value at 500 ns: PHI1 on the voltage that each of the eight sampling capacitors holds,
+* PHI2 on the differential output. The controls come from kit buffers and the real level
+* shifters, the biases from the bias cell.
 
 .include include/controls.spice
 .include include/sampler.spice
@@ -23,6 +24,7 @@
 .param phase = {32*tick}
 .param vcol  = 1.0
 .param vfs   = 0.27
+.param rsf   = 9k
 .param tphi1 = {4*tick}
 .param tend1 = {tphi1 + phase}
 .param trst  = {tend1 + tick}
@@ -38,14 +40,14 @@ xbias VDDA 0 VBN VBNC VBP VBPC VBCM VCM VRST VAB bias
 vsig colsig 0 pwl(0 {vcol} {tphi1} {vcol} {tphi1+1n} {vcol-vfs} {trst} {vcol-vfs}
 + {trst+1n} {vcol})
 vdark coldark 0 {vcol}
-rcol0 colsig COL0 2k
-rcol1 colsig COL1 2k
-rcol2 colsig COL2 2k
-rcol3 colsig COL3 2k
-rcold0 coldark COLD0 2k
-rcold1 coldark COLD1 2k
-rcold2 coldark COLD2 2k
-rcold3 coldark COLD3 2k
+rcol0  colsig  COL0  {rsf}
+rcol1  colsig  COL1  {rsf}
+rcol2  colsig  COL2  {rsf}
+rcol3  colsig  COL3  {rsf}
+rcold0 coldark COLD0 {rsf}
+rcold1 coldark COLD1 {rsf}
+rcold2 coldark COLD2 {rsf}
+rcold3 coldark COLD3 {rsf}
 
 * ---- controls -----------------------------------------------------------------------------
 * PHIR and every CS start closed, as in the sequencer's reset state.
@@ -74,30 +76,44 @@ xloadn OUTN 0 sampler
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(col0) v(cold0) v(xamp.tp0) v(xamp.tn0)
+save v(outp) v(outn) v(col0) v(col1) v(col2) v(col3) v(cold0) v(cold1) v(cold2) v(cold3)
++ v(xamp.tp0) v(xamp.tp1) v(xamp.tp2) v(xamp.tp3) v(xamp.tn0) v(xamp.tn1) v(xamp.tn2) v(xamp.tn3)
 tran 0.5n $&tstop
 let vdiff = v(outp) - v(outn)
-let held = v(col0) - v(xamp.tp0) - v(cold0) + v(xamp.tn0)
-meas tran held_start find held at=$&start1
-meas tran held_early find held at=$&early1
-meas tran held_final find held at=$&final1
-meas tran out_start  find vdiff at=$&start2
-meas tran out_early  find vdiff at=$&early2
-meas tran out_final  find vdiff at=$&final2
 
-* a phase that barely moves would make any error look small
-let step1 = abs(held_final - held_start)
-let step2 = abs(out_final - out_start)
-if step1 < 0.5*vfs | step2 < vfs
-  echo "error: the sampled step or the transferred step is far below full scale"
+* PHI1 on each capacitor. A failed meas would keep its old value, so each trio is cleared first.
+set case = 0
+foreach column 0 1 2 3
+  let held = v(col$column) - v(xamp.tp$column)
+  unlet held_start held_early held_final
+  meas tran held_start find held at=$&start1
+  meas tran held_early find held at=$&early1
+  meas tran held_final find held at=$&final1
+  let case = $case + 1
+  set case = "$&case"
+  echo "settle 1 $case $&held_start $&held_early $&held_final"
+end
+foreach column 0 1 2 3
+  let held = v(cold$column) - v(xamp.tn$column)
+  unlet held_start held_early held_final
+  meas tran held_start find held at=$&start1
+  meas tran held_early find held at=$&early1
+  meas tran held_final find held at=$&final1
+  let case = $case + 1
+  set case = "$&case"
+  echo "settle 1 $case $&held_start $&held_early $&held_final"
+end
+
+* PHI2 on the output
+meas tran out_start find vdiff at=$&start2
+meas tran out_early find vdiff at=$&early2
+meas tran out_final find vdiff at=$&final2
+echo "settle 2 9 $&out_start $&out_early $&out_final"
+
+* a transfer that barely moves would make any error look small
+if abs(out_final - out_start) < vfs
+  echo "error: the transferred step is far below full scale"
   quit 1
 end
-let phi1_pct = 100*abs(held_early - held_final)/step1
-let phi2_pct = 100*abs(out_early - out_final)/step2
-let settle_pct = phi1_pct
-if phi2_pct > phi1_pct
-  let settle_pct = phi2_pct
-end
-print step1 step2 phi1_pct phi2_pct settle_pct
 .endc
 .end

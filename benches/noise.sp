@@ -10,15 +10,18 @@
 * across Cf let junction leakage push the PHI2 operating point off. The 10 Mohm poles sit
 * near 160 kHz, so the PHI2 band starts at 1 MHz; correlated double sampling about 0.5 us
 * apart takes out most noise below that anyway. A 100 kHz AC current into pixel 0,0 gives
-* the conversion gain and the node capacitance that refer the output to electrons.
-* The analytic part is four pixel reset kT/C terms and, on each side, kT Cs/Cf^2 and the PHIR
-* term kT (Cf + C_sum)/Cf^2. Cf + C_sum is the capacitance of the summing node when PHIR
-* opens with every CS open. It is read from AC currents into the summing nodes in that
-* state, with both outputs held at AC ground by capacitors that are 1e-21 F in every other
-* run and 1 F in that one.
-* Switch noise on Cs is in the PHI1 integral too, so the sum counts it twice; the estimate
-* is high by that much. Two side circuits check that an rppd resistor and an on tgate give
-* kT/C when their noise is integrated on a capacitor.
+* the conversion gain and the node capacitance that refer the output to electrons, and a
+* second one into the dark electrode gives the dark node's own capacitance.
+* The analytic part is counted once each: the pixel resets, 2kT (C_a + C_a^2/C_d) with the
+* active node C_a and the dark node C_d (two resets of each, the dark one referred to an
+* active pixel's charge), the dark-current shot noise of both pixels over the integration
+* time, and on each side the PHIR term kT (Cf + C_sum)/Cf^2. The sampling kT/C of Cs is not
+* added, because the switch noise that makes it is inside the PHI1 integral. Cf + C_sum is
+* the capacitance of the summing node when PHIR opens with every CS open. It is read from AC
+* currents into the summing nodes in that state, with both outputs held at AC ground by
+* capacitors that are 1e-21 F in every other run and 1 F in that one. Two side circuits
+* check that an rppd resistor and an on tgate give kT/C when their noise is integrated on a
+* capacitor.
 
 .include include/bench_channel.spice
 .include include/controls.spice
@@ -43,6 +46,7 @@ xdrive slow shigh shigh shigh shigh slow slow slow scs0 scs scs scs scs sphi2 sp
 xbench E0 E4 OUTP OUTN lv_rst0 lv_rst1 lv_rst2 lv_rst3 lv_sel0 lv_sel1 lv_sel2 lv_sel3
 + lv_cs0 lv_cs1 lv_cs2 lv_cs3 lv_phi1 lv_phi2 lv_phir VDDA VDDD 0 bench_channel
 iprobe 0 E0 dc 0 ac 1n
+iprobed 0 xbench.ed0 dc 0 ac 0
 
 * ---- DC holders, noiseless ----------------------------------------------------------------
 rholdp E0 xbench.xchannel.vrst 1e9 noisy=0
@@ -83,6 +87,11 @@ xctcheck tnode 0 cap_cmim w=8.1u l=8.1u
 btemperature temperature 0 v=temper
 .csparam logic={vddd} qe=1.602177e-19 boltzmann=1.380649e-23 unit_f={cap_carea*8.1*8.1 + 40e-18*4*8.1}
 
+* The integration time is the frame bench's longest, row 3 from the end of FLUSH to its
+* signal sample. The a-Se model gives 1 pA a pixel unit, so the dark electrode's four units
+* take 4 pA.
+.csparam tint=3.6u idark_active=1p idark_dark=4p
+
 .control
 set num_threads=1
 op
@@ -121,6 +130,16 @@ let node_f = 1e-9/(omega*mag(v(e0)))
 let cg_v = mag(v(outp,outn))*omega*qe/1e-9
 set node_f = "$&node_f"
 set cg_v = "$&cg_v"
+alter @iprobe[acmag]=0
+alter @iprobed[acmag]=1e-9
+ac lin 1 1e5 1e5
+let dark_f = 1e-9/(2*pi*1e5*mag(v(xbench.ed0)))
+if dark_f < 2*$node_f
+  echo "error: the dark node reads less than two active nodes"
+  quit 1
+end
+set dark_f = "$&dark_f"
+alter @iprobed[acmag]=0
 
 * ---- summing-node capacitance when PHIR opens ---------------------------------------------
 * The two nodes are driven in antiphase, as the differential output sees their noise, and
@@ -149,11 +168,14 @@ set island_p = "$&island_p"
 set island_n = "$&island_n"
 
 * ---- sum ----------------------------------------------------------------------------------
-let pixel_e2 = 4*$kt*$node_f/qe^2
-let caps_v2 = 2*$kt*(2*unit_f)/unit_f^2 + $kt*($island_p + $island_n)/unit_f^2
+let pixel_e2 = 2*$kt*($node_f + $node_f^2/$dark_f)/qe^2
+let shot_e2 = (idark_active + idark_dark*($node_f/$dark_f)^2)*tint/qe
+let caps_v2 = $kt*($island_p + $island_n)/unit_f^2
 let chain_e2 = ((2*$held_rms)^2 + $phi2_rms^2)/$cg_v^2
-let noise_e = sqrt(pixel_e2 + caps_v2/$cg_v^2 + chain_e2)
+let noise_e = sqrt(pixel_e2 + shot_e2 + caps_v2/$cg_v^2 + chain_e2)
 let pixel_ktc_e = sqrt(pixel_e2)
+let shot_e = sqrt(shot_e2)
+let dark_node_ff = $dark_f*1e15
 let chain_e = sqrt(chain_e2)
 let chain_uv = sqrt((2*$held_rms)^2 + $phi2_rms^2)*1e6
 let island_ff = ($island_p + $island_n)/2*1e15
@@ -167,6 +189,8 @@ print noise_e
 print pixel_ktc_e
 print chain_e
 print node_ff
+print dark_node_ff
+print shot_e
 print csum_ff
 print island_ff
 print chain_uv

@@ -24,6 +24,10 @@ FULL_SCALE_E = 60000
 GAIN_WINDOW_UV = (6.0, 12.0)
 NULL_LIMIT_MV = 0.03
 RAILS = ("vdda", "vddd")
+# settling cases of each phase: the channel's two reads of one and of four stepping columns
+# (four twin pairs in PHI1, column 0 in PHI2), and the amplifier's eight capacitors and output
+SETTLE_CASES = {1: 16, 2: 4}
+AMP_CASES = {1: 8, 2: 1}
 # an unknown shorter than this share of a tick is taken as integration noise
 SPAN_TOLERANCE = 1e-3
 
@@ -197,19 +201,43 @@ def largest_difference(first, second):
     return {"largest_difference_mv": differences[worst] * 1e3, "worst_pixel": worst}
 
 
-def settle_error_pct(start, early, final):
-    """error at the early instant against the final value, as a share of the step"""
-    if final == start:
+def settle_error_pct(start, early, final, span=None):
+    """error at the early instant against the final value, as a share of span (the step)"""
+    span = abs(final - start) if span is None else span
+    if span == 0:
         raise MeasureError("the phase has no step to settle")
-    return abs(early - final) / abs(final - start) * 100
+    return abs(early - final) / span * 100
 
 
-def settle_figures(text):
-    rows = records(text, "settle", 4)
-    phases = {int(row[0]): row[1:] for row in rows}
-    if sorted(phases) != [1, 2] or len(rows) != 2:
-        raise MeasureError("expected phases 1 and 2")
-    return {f"phi{phase}_pct": settle_error_pct(*phases[phase]) for phase in (1, 2)}
+def settle_figures(text, expected=SETTLE_CASES):
+    """Each line is `settle PHASE CASE start early final`. A phase's error is the worst of its
+    cases, each taken as a share of the largest step of that phase, so a case in which the
+    phase barely moves (a zero row, a dark capacitor) is held to the same full-scale span."""
+    rows = records(text, "settle", 5)
+    phases = {}
+    for phase, case, start, early, final in rows:
+        if int(phase) not in expected:
+            raise MeasureError(f"unknown phase {phase:g}")
+        cases = phases.setdefault(int(phase), {})
+        if int(case) in cases:
+            raise MeasureError(f"phase {int(phase)} case {int(case)} given twice")
+        cases[int(case)] = (start, early, final)
+    for phase, count in expected.items():
+        found = len(phases.get(phase, {}))
+        if found != count:
+            raise MeasureError(f"phase {phase}: expected {count} cases, found {found}")
+    figures = {}
+    for phase, cases in sorted(phases.items()):
+        span = max(abs(final - start) for start, _, final in cases.values())
+        figures[f"phi{phase}_pct"] = max(settle_error_pct(start, early, final, span)
+                                         for start, early, final in cases.values())
+    return figures
+
+
+def amp_figures(text):
+    figures = settle_figures(text, AMP_CASES)
+    figures["settle_pct"] = max(figures["phi1_pct"], figures["phi2_pct"])
+    return figures
 
 
 # ---- command line ---------------------------------------------------------------------------
@@ -221,9 +249,9 @@ def log_text(argument):
 
 
 def main(argv):
-    kinds = ("frame", "frame-cells", "power", "inl", "supply", "settle", "op", "compare")
+    kinds = ("frame", "frame-cells", "power", "inl", "supply", "settle", "amp", "op", "compare")
     if len(argv) < 2 or argv[1] not in kinds or argv[1] == "compare" and len(argv) != 4:
-        print("usage: measure.py frame|frame-cells|power|inl|supply|settle|op [LOG]\n"
+        print("usage: measure.py frame|frame-cells|power|inl|supply|settle|amp|op [LOG]\n"
               "       measure.py compare LOG LOG", file=sys.stderr)
         return 2
     failure = None
@@ -249,6 +277,8 @@ def main(argv):
             figures = inl_figures(*samples(text, 7))
         elif argv[1] == "supply":
             figures = supply_figures(text)
+        elif argv[1] == "amp":
+            figures = amp_figures(text)
         else:
             figures = settle_figures(text)
     except MeasureError as error:

@@ -276,10 +276,17 @@ def test_supply_missing_placement_fails():
 
 
 # ---- settling -------------------------------------------------------------------------------
+def settle_log(phase1, phase2):
+    """`settle` lines from {case: (start, early, final)} of each phase"""
+    lines = [f"settle 1 {case} {start} {early} {final}" for case, (start, early, final) in phase1.items()]
+    lines += [f"settle 2 {case} {start} {early} {final}" for case, (start, early, final) in phase2.items()]
+    return "\n".join(lines) + "\n"
+
+
 def test_settle_case():
     figures = measure.settle_figures((CASES / "settle_ok.log").read_text())
-    assert figures["phi1_pct"] == pytest.approx(0.0606, rel=1e-2)
-    assert figures["phi2_pct"] == pytest.approx(0.1, rel=1e-3)
+    assert figures["phi1_pct"] == pytest.approx(0.08, rel=1e-3)
+    assert figures["phi2_pct"] == pytest.approx(0.06 / 0.54, rel=1e-3)
 
 
 def test_settle_error_sign_and_direction():
@@ -292,6 +299,50 @@ def test_settle_error_sign_and_direction():
 def test_settle_without_step_fails():
     with pytest.raises(measure.MeasureError):
         measure.settle_error_pct(0.3, 0.3, 0.3)
+
+
+def test_settle_small_step_is_judged_against_full_scale():
+    # case 2 moves 0.1 mV and misses it by 0.02 mV: 20 % of its own step, 0.004 % of 0.5 V
+    figures = measure.settle_figures(settle_log({1: (0, -0.5, -0.5), 2: (0, 0.00012, 0.0001)},
+                                                {3: (0, 0.5, 0.5)}), {1: 2, 2: 1})
+    assert figures["phi1_pct"] == pytest.approx(0.004)
+
+
+def test_settle_worst_case_in_both_orders():
+    worse, better = (0, -0.4992, -0.5), (0, -0.4996, -0.5)
+    for first, second in ((worse, better), (better, worse)):
+        figures = measure.settle_figures(settle_log({1: first, 2: second}, {3: (0, 0.5, 0.5)}),
+                                         {1: 2, 2: 1})
+        assert figures["phi1_pct"] == pytest.approx(0.16)
+
+
+def test_settle_missing_case_fails():
+    text = "".join(line + "\n" for line in (CASES / "settle_ok.log").read_text().splitlines()
+                   if not line.startswith("settle 1 9 "))
+    with pytest.raises(measure.MeasureError, match="expected 16 cases"):
+        measure.settle_figures(text)
+
+
+def test_settle_repeated_case_fails():
+    with pytest.raises(measure.MeasureError, match="twice"):
+        measure.settle_figures("settle 1 1 0 -0.5 -0.5\nsettle 1 1 0 -0.4 -0.5\nsettle 2 2 0 0.5 0.5\n",
+                               {1: 2, 2: 1})
+
+
+def test_settle_garbled_line_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text((CASES / "settle_ok.log").read_text().replace("settle 2 19 0.0 0.5394", "settle 2 19 0.0 nan"))
+    assert run("settle", path).returncode != 0
+
+
+def test_amp_takes_the_worse_phase_in_both_orders():
+    slow_sample, slow_transfer = (0, -0.4990, -0.5), (0, 0.4994, 0.5)
+    quick_sample, quick_transfer = (0, -0.49995, -0.5), (0, 0.49998, 0.5)
+    dark = {case: (0, 0.00001, 0) for case in range(2, 9)}
+    first = measure.amp_figures(settle_log({1: slow_sample, **dark}, {9: quick_transfer}))
+    second = measure.amp_figures(settle_log({1: quick_sample, **dark}, {9: slow_transfer}))
+    assert first["settle_pct"] == pytest.approx(0.2)
+    assert second["settle_pct"] == pytest.approx(0.12)
 
 
 # ---- operating point ------------------------------------------------------------------------

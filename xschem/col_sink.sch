@@ -7,11 +7,12 @@ E {}
 T {----------------------------------------------------------------
 col_sink.sch  cascoded column current sink
 ----------------------------------------------------------------} -400 -420 0 0 0.4 0.4 {}
-T {cascode, 1.5 times the w=2u l=0.5u
-device of the VBNC contract} 120 -40 0 0 0.25 0.25 {}
+T {cascode ten times the VBNC contract device, so its
+low V_GS lifts MID and keeps the mirror saturated
+(37 mV past V_DSAT at slow_cold, 54 mV at tt)} 120 -40 0 0 0.25 0.25 {}
 T {mirror, 1.5 times the w=2u l=1u
 VBN reference: about 12 uA at tt} 120 160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MCAS w=3u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MCAS w=20u l=0.5u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=COL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBNC}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=MID}
