@@ -1,9 +1,9 @@
 * Hand-written excerpt in the form of Magic's extraction of sc_amp, for the model's tests
-.subckt sc_amp COL0 COLD OUTP OUTN PHIR VSS
+.subckt sc_amp COL0 COLD0 OUTP OUTN PHIR VSS
 X1 tp0 COL0 cap_cmim l=8.1u w=8.1u
 X2 tp0 COL0 cap_cmim l=8.1u w=8.1u
-X3 tn0 COLD cap_cmim l=8.1u w=8.1u
-X4 tn0 COLD cap_cmim l=8.1u w=8.1u
+X3 tn0 COLD0 cap_cmim l=8.1u w=8.1u
+X4 tn0 COLD0 cap_cmim l=8.1u w=8.1u
 X9 sp OUTN cap_cmim l=8.1u w=8.1u
 X10 sn OUTP cap_cmim l=8.1u w=8.1u
 X11 VSS VSS cap_cmim l=8.1u w=8.1u
