@@ -13,25 +13,31 @@ Supply-step rejection is the channel's headline figure.
 The signal path runs from the pixel electrodes to the differential output as shown below.
 
 ```
- a-Se E[15:0] -> pixel array, 4 active columns -> COL[c] -> Cs_p[c] -CS[c]-> SP -+
- dark ED[3:0] -> pixel array, dark column      -> COLD   -> Cs_n[c] -CS[c]-> SN -+-> OTA -> OUTP, OUTN
-                 col_sink x5 (cascoded)                      Cf_p SP->OUTN, Cf_n SN->OUTP, PHIR resets
+ a-Se E[15:0] -> pixel array, 4 active columns  -> COL[c]  -> Cs_p[c] -CS[c]-> SP -+
+ dark ED[3:0] -> pixel array, 4 dark unit lines -> COLD[c] -> Cs_n[c] -CS[c]-> SN -+-> OTA -> OUTP, OUTN
+                 col_sink x8 (cascoded)                      Cf_p SP->OUTN, Cf_n SN->OUTP, PHIR resets
                                                              switched-capacitor CMFB sets the output CM
  sequencer (sg13g2_stdcell, 64 MHz) -> row_driver -> RSTB[3:0], SEL[3:0]
                                -> clk_driver -> CS/CSB[3:0], PHI1, PHI2, PHIR (3.3 V)
  bias: constant-gm core with start-up; rppd ladder across VDDA for VRST, VAB and VCM
 ```
 
+Each row holds four active pixels and one dark pixel. The dark pixel is four pixel units
+under one shielded electrode ED[r], with their nodes, RSTB and SEL joined. Unit c drives its
+own dark line COLD[c] and sink into Cs_n[c], so every Cs_n[c] sees one follower, one sink
+and one line in every phase, exactly as its twin Cs_p[c] does. The specification's 4x5 array
+counts pixels: four rows of four active pixels and one dark pixel.
+
 | Block         | Source                  | Content |
 |---------------|-------------------------|---------|
 | pixel         | xschem/pixel.sch        | hv PMOS hard reset, hv NMOS follower and select, cap_cmim node (29.5 fF at tt in the model bench of run ci8), hv NMOS over-range clamp from VAB |
-| col_sink      | xschem/col_sink.sch     | cascoded hv NMOS sink, 1.5 unit currents |
+| col_sink      | xschem/col_sink.sch     | cascoded hv NMOS sink, 1.5 unit currents, one on each of the eight column lines |
 | level_shifter | xschem/level_shifter.sch| 1.2 V to 3.3 V, cross-coupled hv PMOS with hv NMOS pull-downs |
 | ota           | xschem/ota.sch          | folded cascode, hv PMOS input pair, fully differential |
 | sc_cmfb       | xschem/sc_cmfb.sch      | switched-capacitor common-mode feedback, error amplifier in PHIR |
 | tgate         | xschem/tgate.sch        | hv transmission gate |
 | bias          | xschem/bias.sch         | beta multiplier with rppd and start-up; 50-unit rppd ladder; VBNC bypassed |
-| pixel_array, row_driver, clk_driver, sc_amp, channel, kreadcolumn | spice/*.spice | hand-written levels above the leaf cells; sc_amp has loop-break ports AOP, AON and CMI |
+| pixel_array, row_driver, clk_driver, sc_amp, channel, kreadcolumn | spice/*.spice | hand-written levels above the leaf cells; each dark pixel is four units under one electrode, each on its own dark line; sc_amp has loop-break ports AOP, AON and CMI |
 | sc_amp layout | layout/sc_amp.tcl       | Magic script: common-centroid capacitor array with a dummy ring and a dummy column beside Cf, ABBA input pair, twin switches mirrored about one axis, grounded shields between the switch lines |
 | sequencer     | rtl/sequencer.sv        | SystemVerilog, synthesised to sg13g2_stdcell |
 
