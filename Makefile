@@ -4,7 +4,11 @@
 
 SHELL       := /bin/bash
 export PDK  := ihp-sg13g2
+PDK_ROOT    ?= /opt/pdk
+export PDK_ROOT
 PYTHON      ?= python3
+# a Python with the klayout module, for the layout picture
+PYTHON_EXE  ?= python3
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG      := signoff/kreadcolumn.toml
 
@@ -16,11 +20,11 @@ NETLISTS    := $(CELLS:%=build/netlist/%.spice)
 
 all: build
 
-build: netlists seq-netlist layout-build
+build: check netlists seq-netlist layout-build
 
 # ---- main runs -------------------------------------------------------------------------------
 typical: build
-	signoff sim $(CONFIG) frame --corner tt
+	@$(PROGRESS) build/signoff/kreadcolumn signoff sim $(CONFIG) frame --corner tt
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -40,12 +44,12 @@ overrange: overrange-corners
 
 # The specification's corners with mismatch, then the recorded runs of mk/runs.mk.
 corners: build
-	signoff run $(CONFIG)
+	@$(PROGRESS) build/signoff/kreadcolumn signoff run $(CONFIG)
 	$(MAKE) mismatch crossings overrange-corners
 
 # ---- drawn amplifier and later stages ---------------------------------------------------------
 layout: layout-build
-	signoff run signoff/sc_amp.toml
+	@$(PROGRESS) build/signoff/sc_amp signoff run signoff/sc_amp.toml
 	$(MAKE) layout-png
 
 # ---- model, ripple sweep and datasheet ------------------------------------------------------
@@ -56,7 +60,7 @@ RESULTS    := runs/results
 RESULT_RUN  = $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(RESULTS)/run.toml)
 
 model: build
-	signoff sim -j $(SIGNOFF_JOBS) $(CONFIG) model --out $(MODEL_OUT)
+	@$(PROGRESS) $(MODEL_OUT) signoff sim -j $(SIGNOFF_JOBS) $(CONFIG) model --out $(MODEL_OUT)
 
 sweep-ripple:
 	$(PYTHON) model/sweep_ripple.py --run "$(RESULT_RUN)" --out doc/sweep_ripple.md \
@@ -74,7 +78,7 @@ model-fault:
 
 # ---- leaf netlists from xschem --------------------------------------------------------------
 # xschem comments out the top cell's .subckt and .ends lines, so restore them for plain ngspice
-netlists: $(NETLISTS)
+netlists: check $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(HOME)/.xschem build/netlist/raw
