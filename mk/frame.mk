@@ -16,7 +16,8 @@ frame-cells: build
 	@{ cat $(CONFIG); printf '\n[[bench]]\nname = "frame_cells"\ndeck = "benches/frame_cells.sp"\n'; \
 	   printf 'post = "python3 scripts/measure.py frame-cells"\nminutes = 120\n'; } \
 	    > $(FRAME_CELLS)/kreadcolumn.toml
-	-signoff sim $(FRAME_CELLS)/kreadcolumn.toml frame_cells --corner tt --out $(FRAME_CELLS)/cells -j 1
-	-signoff sim $(CONFIG) frame --corner tt --out $(FRAME_CELLS)/cosim -j 1
+	-@$(PROGRESS) $(FRAME_CELLS)/cells signoff sim $(FRAME_CELLS)/kreadcolumn.toml frame_cells --corner tt \
+	    --out $(FRAME_CELLS)/cells -j 1
+	-@$(PROGRESS) $(FRAME_CELLS)/cosim signoff sim $(CONFIG) frame --corner tt --out $(FRAME_CELLS)/cosim -j 1
 	$(PYTHON) scripts/measure.py compare $(FRAME_CELLS)/cosim/spec/frame/tt/run.log \
 	    $(FRAME_CELLS)/cells/spec/frame_cells/tt/run.log

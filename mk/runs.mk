@@ -12,14 +12,15 @@ JOBS       ?= 2
 # Each block's shortest bench once at each crossing: pixel and sink (gain), amplifier and
 # switches (settle), both loops (stab), bias (startup) and the twins (supply, no mismatch).
 crossings: build
-	signoff sim $(RECORDED) gain settle stab startup supply --corner $(CROSSINGS) \
-	    -j $(JOBS) --out build/runs/crossings
+	@$(PROGRESS) build/runs/crossings signoff sim $(RECORDED) gain settle stab startup supply \
+	    --corner $(CROSSINGS) -j $(JOBS) --out build/runs/crossings
 
 # ---- mismatch at tt -----------------------------------------------------------------------
 mismatch: build
-	signoff sim runs/mismatch.toml gain --corner tt -j $(JOBS) --out build/runs/mismatch
+	@$(PROGRESS) build/runs/mismatch signoff sim runs/mismatch.toml gain --corner tt -j $(JOBS) \
+	    --out build/runs/mismatch
 
 # ---- over-range ---------------------------------------------------------------------------
 overrange-corners: build
-	signoff sim $(RECORDED) overrange --corner tt,slow_cold,fast_hot -j $(JOBS) \
-	    --out build/runs/overrange
+	@$(PROGRESS) build/runs/overrange signoff sim $(RECORDED) overrange --corner tt,slow_cold,fast_hot \
+	    -j $(JOBS) --out build/runs/overrange

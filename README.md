@@ -121,38 +121,67 @@ make typical    # netlists, synthesis, layout, and the frame bench at the typica
 make test       # unit tests, then signoff run on every configuration in signoff/
 ```
 
-The recorded runs outside CI are the targets below. Their results are in
-the kreadcolumn design notes, failures too.
-
-| Target                 | Run |
-|------------------------|-----|
-| `make corners`         | signoff run of the channel, then the three targets below |
-| `make mismatch`        | gain bench, 30 mismatch samples at tt (runs/mismatch.toml) |
-| `make crossings`       | gain, settle, stab, startup and supply at the nine crossings (runs/recorded.toml) |
-| `make overrange`       | over-range read at the three corners (runs/recorded.toml) |
-| `make layout`          | sc_amp drawn, signed off alone (signoff/sc_amp.toml), and its picture |
-| `make frame-cells`     | the frame with the transistor-level sequencer at tt, against the co-simulated one |
-| `make shifter-crossing`| level shifter at VDDD 1.08 V, VDDA 3.6 V, sf devices, 0 C |
-| `make seq-bench`       | sequencer bench in Icarus |
-| `make flow-bench`      | the sequencer through the kit's stock OpenROAD flow, its slack at slow and fast corners, its violations, and the sequencer bench on the routed netlist |
-| `make model`           | the model bench at every corner: block runs, model figures and the model against a transistor gain run |
-| `make model-fault`     | the model bench at tt with the pixel MIM at half its area, in a copy |
-| `make sweep-ripple`    | the model under sinusoidal VDDA ripple, 1 kHz to 10 MHz, into doc/sweep_ripple.md |
-| `make results RUN=name`| copies a whole sign-off run's figures into runs/results |
-| `make datasheet`       | doc/datasheet.md and its plots, from runs/results |
-
-The function of the routed sequencer is shown by the sequencer bench, run on the flow's
-final gate netlist against the same reference model as the RTL (the flow bench prints its
-failures, unknowns and cycles), and not by an equivalence check.
+### 3.1 Set-up
 
 The project needs the `signoff` command, which judges every row of the specification at
-each corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is listed in signoff/pending, which CI prints. The
-project also needs ngspice with d_cosim, xschem, Yosys, Icarus Verilog, Magic, Netgen,
-KLayout, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, the IHP SG13G2 PDK under
-$PDK_ROOT, and pytest and NumPy, which .ci/run installs. The datasheet's and the ripple
-sweep's plots need matplotlib. CI prints the time of each check and bench and its own CPU
-time.
+each corner, and these tools on PATH: ngspice with d_cosim, xschem, Yosys, Icarus Verilog
+(iverilog, vvp), Magic, Netgen, KLayout, OpenROAD with OpenSTA (sta), rsync, patch and git.
+OpenROAD-flow-scripts must be in $FLOW_HOME (default /opt/orfs/flow) and the IHP SG13G2 PDK
+under $PDK_ROOT (default /opt/pdk). The Python packages that the project imports are
+installed from PyPI with pip, as .ci/run does:
+
+```
+python3 -m pip install pytest numpy matplotlib klayout
+mkdir -p $HOME/.xschem
+make check
+```
+
+Python 3.11 or later is needed. `make check` prints one line for each missing kit, tool or
+Python module and fails, and every build runs it first. PYTHON (default python3) runs the
+scripts, and PYTHON_EXE (default python3) draws the layout picture, so it must have the
+klayout module. Both, and PDK_ROOT, can be set on the make command line.
+
+### 3.2 Targets
+
+`make help` prints the table below. The recorded runs outside CI have their results in the
+kreadcolumn design notes, failures too. The long targets print a line as each bench run
+starts and ends, because signoff itself prints nothing until its last run is done. Times
+are wall times on the 8-core machine of the design notes, with at most four decks at once.
+`make sweep-ripple` and `make datasheet` replace their documents only after every step has
+succeeded.
+
+| Target                  | Run                                                   | Inputs                                  | Typical time |
+|-------------------------|-------------------------------------------------------|-----------------------------------------|--------------|
+| `make check`            | kit, tools and Python modules, one line for each missing | PDK_ROOT, PATH, PYTHON, PYTHON_EXE, FLOW_HOME | 1 s |
+| `make build`            | check, netlists, synthesis and the drawn sc_amp       | xschem/, rtl/, layout/sc_amp.tcl        | 10 s         |
+| `make typical`          | build, then the frame bench at tt                     | benches/frame.sp, spice/                | 6 min        |
+| `make unit`             | unit tests                                            | tests/                                  | 10 s         |
+| `make test`             | unit tests, then signoff run on every configuration   | signoff/*.toml, benches/                | 45 min (90 on 2 cores) |
+| `make corners`          | signoff run of the channel, then the three below      | signoff/kreadcolumn.toml, runs/         | 75 min       |
+| `make mismatch`         | gain bench, 30 mismatch samples at tt                 | runs/mismatch.toml                      | 11 min       |
+| `make crossings`        | gain, settle, stab, startup and supply at nine crossings | runs/recorded.toml                   | 15 min       |
+| `make overrange`        | over-range read at the three corners                  | runs/recorded.toml                      | 4 min        |
+| `make layout`           | sc_amp drawn, signed off alone, and its picture       | layout/, signoff/sc_amp.toml            | 2 min        |
+| `make frame-cells`      | frame with the transistor-level sequencer, against co-simulation | benches/frame_cells.sp, benches/frame.sp | 60 min |
+| `make shifter-crossing` | level shifter at VDDD 1.08 V, VDDA 3.6 V, sf, 0 C     | benches/shifter_crossing.sp             | 1 min        |
+| `make seq-bench`        | sequencer bench in Icarus                             | rtl/sequencer.sv, tb/seq/               | 1 s          |
+| `make flow-bench`       | sequencer through the stock OpenROAD flow, slack, violations | flow/, rtl/sequencer.sv, FLOW_HOME | 1.5 min     |
+| `make model`            | model bench at every corner                           | model/, benches/noise.sp, gain.sp, supply.sp | 5 min   |
+| `make model-fault`      | model bench at tt with the pixel MIM at half its area | tests/faults/pixel_mim_half.patch       | 3 min        |
+| `make sweep-ripple`     | model under VDDA ripple, 1 kHz to 10 MHz, doc/sweep_ripple.md | runs/results/model_*.json       | 20 s         |
+| `make results RUN=name` | copies a whole sign-off run's figures into runs/results | build/signoff, build/runs             | 1 s          |
+| `make datasheet`        | doc/datasheet.md and its plots                        | runs/results, build/layout (reruns amp) | 1 min        |
+| `make help`             | this table                                            |                                         |              |
+
+The flow bench also runs the sequencer bench on the routed netlist against the same
+reference model as the RTL, so the function of the routed sequencer is shown by simulation
+and not by an equivalence check. The model bench runs its block decks, the model and a
+transistor gain run in one command, and the model-moving fault runs in a copy of the
+tracked files.
+
+SIGNOFF PASS is the only verdict that signs off. SIGNOFF OPEN means that everything that
+failed is listed in signoff/pending, which CI prints. CI prints the time of each check and
+bench and its own CPU time.
 
 ## 4. Documents
 
