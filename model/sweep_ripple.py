@@ -119,7 +119,7 @@ def write_plot(results, path):
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, format="png")
 
 
 def main(argv=None):
@@ -137,9 +137,19 @@ def main(argv=None):
     for path in args.params:
         corner, coupling, single = load_params(path)
         results[corner] = sweep(coupling, single, args.frames)
-    write_table(results, args.frames, args.run, args.out)
-    if args.png:
-        write_plot(results, args.png)
+
+    # The table and the plot replace the old ones only once both are written.
+    outputs = [Path(args.out)] + ([Path(args.png)] if args.png else [])
+    partial = [path.with_name(path.name + ".partial") for path in outputs]
+    try:
+        write_table(results, args.frames, args.run, partial[0])
+        if args.png:
+            write_plot(results, partial[1])
+        for done, path in zip(partial, outputs):
+            done.replace(path)
+    finally:
+        for done in partial:
+            done.unlink(missing_ok=True)
     for corner, rows in results.items():
         worst = max(rows, key=lambda row: row["worst_mv"])
         print(f"{corner}: worst {worst['worst_mv']:.4f} mV at "

@@ -10,6 +10,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -859,13 +860,20 @@ def main(argv=None):
         names = {"inl": "datasheet_inl.png", "settle": "datasheet_settling.png",
                  "noise": "datasheet_noise.png", "supply": "datasheet_supply.png",
                  "row": "datasheet_row.png"}
-        plot_inl(data, images / names["inl"])
-        plot_settling(waves, images / names["settle"])
-        plot_noise(data, images / names["noise"])
-        plot_supply(data, images / names["supply"])
-        plot_row(traces, images / names["row"])
-        relative = {key: f"img/{value}" for key, value in names.items()}
-        write_markdown(data, traces, relative, args.out)
+
+        # Pictures and text replace the old ones only once every one of them is written.
+        with tempfile.TemporaryDirectory(dir=images, prefix=".partial") as partial:
+            partial = Path(partial)
+            plot_inl(data, partial / names["inl"])
+            plot_settling(waves, partial / names["settle"])
+            plot_noise(data, partial / names["noise"])
+            plot_supply(data, partial / names["supply"])
+            plot_row(traces, partial / names["row"])
+            relative = {key: f"img/{value}" for key, value in names.items()}
+            write_markdown(data, traces, relative, partial / "datasheet.md")
+            for name in names.values():
+                (partial / name).replace(images / name)
+            (partial / "datasheet.md").replace(args.out)
     except (DatasheetError, results.ResultError, OSError, tomllib.TOMLDecodeError,
             KeyError, StopIteration) as error:
         print(f"datasheet: {error!r}" if isinstance(error, (KeyError, StopIteration))
