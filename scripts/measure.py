@@ -23,6 +23,10 @@ from pathlib import Path
 FULL_SCALE_E = 60000
 GAIN_WINDOW_UV = (6.0, 12.0)
 NULL_LIMIT_MV = 0.03
+# supply deck steps: placements by name, and the null reads on columns 0 and 3
+SUPPLY_PLACEMENTS = {0: "row_reset", 1: "phi2_end", 2: "phi2_mid", 3: "phir_open",
+                     5: "column1_transfer"}
+SUPPLY_NULLS = (4, 6)
 RAILS = ("vdda", "vddd")
 # an unknown shorter than this share of a tick is taken as integration noise
 SPAN_TOLERANCE = 1e-3
@@ -146,19 +150,25 @@ def worst_magnitude(values):
 
 
 def supply_figures(text):
-    """Placements 0 to 3 carry one 20 mV edge each; placement 4 is the null case with none."""
+    """Steps 0 to 3 and 5 are the placements, each against the reference read; steps 4 and 6
+    are read 0 against the reference on columns 0 and 3, the null case."""
     rows = records(text, "step", 3)
-    placements = {int(row[0]): row for row in rows}
-    if sorted(placements) != [0, 1, 2, 3, 4] or len(rows) != 5:
-        raise MeasureError(f"expected placements 0 to 4, found {sorted(int(row[0]) for row in rows)}")
-    null_mv = abs(placements[4][1]) * 1e3
+    steps = {int(row[0]): row for row in rows}
+    expected = sorted(SUPPLY_PLACEMENTS) + list(SUPPLY_NULLS)
+    if sorted(steps) != sorted(expected) or len(rows) != len(expected):
+        raise MeasureError(f"expected steps {', '.join(map(str, sorted(expected)))}, found "
+                           f"{', '.join(str(int(row[0])) for row in rows)}")
+    null_mv = worst_magnitude([steps[k][1] for k in SUPPLY_NULLS]) * 1e3
     if null_mv >= NULL_LIMIT_MV:
         raise MeasureError(f"null case reads {null_mv:.4f} mV, at least {NULL_LIMIT_MV} mV")
-    return {
-        "step_mv": worst_magnitude([placements[k][1] for k in range(4)]) * 1e3,
-        "single_ended_mv": worst_magnitude([placements[k][2] for k in range(4)]) * 1e3,
+    figures = {
+        "step_mv": worst_magnitude([steps[k][1] for k in SUPPLY_PLACEMENTS]) * 1e3,
+        "single_ended_mv": worst_magnitude([steps[k][2] for k in SUPPLY_PLACEMENTS]) * 1e3,
         "null_mv": null_mv,
     }
+    for number, name in SUPPLY_PLACEMENTS.items():
+        figures[f"{name}_mv"] = steps[number][1] * 1e3
+    return figures
 
 
 def power_figures(text):

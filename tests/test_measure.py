@@ -247,11 +247,29 @@ def test_inl_of_straight_line_is_zero():
 
 
 # ---- supply step ----------------------------------------------------------------------------
-def test_supply_worst_placement():
-    figures = measure.supply_figures((CASES / "supply_ok.log").read_text())
+def supply_case(name):
+    return (CASES / name).read_text()
+
+
+def test_supply_worst_placement_on_column_0():
+    figures = measure.supply_figures(supply_case("supply_placements.log"))
     assert figures["step_mv"] == pytest.approx(0.65)
+    assert figures["single_ended_mv"] == pytest.approx(7.5)
+    assert figures["null_mv"] == pytest.approx(0.003)
+
+
+def test_supply_worst_placement_on_column_3():
+    figures = measure.supply_figures(supply_case("supply_column3_worst.log"))
+    assert figures["step_mv"] == pytest.approx(0.85)
     assert figures["single_ended_mv"] == pytest.approx(6.0)
-    assert figures["null_mv"] == pytest.approx(0.001)
+    assert figures["null_mv"] == pytest.approx(0.004)
+
+
+def test_supply_figure_by_placement_keeps_its_sign():
+    figures = measure.supply_figures(supply_case("supply_placements.log"))
+    by_placement = {name: figures[f"{name}_mv"] for name in measure.SUPPLY_PLACEMENTS.values()}
+    assert by_placement == pytest.approx({"row_reset": 0.2, "phi2_end": -0.65, "phi2_mid": 0.3,
+                                          "phir_open": 0.1, "column1_transfer": -0.4})
 
 
 @pytest.mark.parametrize("values", [[0.2, -0.9, 0.4], [-0.9, 0.4, 0.2], [0.4, 0.2, 0.9]])
@@ -261,18 +279,48 @@ def test_worst_magnitude_in_any_order(values):
 
 def test_supply_null_case_above_limit_fails():
     with pytest.raises(measure.MeasureError, match="null case"):
-        measure.supply_figures((CASES / "supply_null_high.log").read_text())
+        measure.supply_figures(supply_case("supply_null_high.log"))
 
 
 def test_supply_nan_fails():
     with pytest.raises(measure.MeasureError, match="not finite"):
-        measure.supply_figures((CASES / "supply_nan.log").read_text())
+        measure.supply_figures(supply_case("supply_nan.log"))
 
 
-def test_supply_missing_placement_fails():
-    text = "\n".join(line for line in (CASES / "supply_ok.log").read_text().splitlines() if not line.startswith("step 2"))
-    with pytest.raises(measure.MeasureError, match="placements"):
+def test_supply_garbled_line_fails():
+    with pytest.raises(measure.MeasureError, match="expected 3 numbers"):
+        measure.supply_figures(supply_case("supply_garbled.log"))
+
+
+@pytest.mark.parametrize("number", [0, 4, 5, 6])
+def test_supply_missing_step_fails(number):
+    text = "\n".join(line for line in supply_case("supply_placements.log").splitlines()
+                     if not line.startswith(f"step {number} "))
+    with pytest.raises(measure.MeasureError, match="expected steps"):
         measure.supply_figures(text)
+
+
+def test_supply_step_given_twice_fails():
+    text = supply_case("supply_placements.log") + "step 5 -4.0e-4 -7.5e-3\n"
+    with pytest.raises(measure.MeasureError, match="expected steps"):
+        measure.supply_figures(text)
+
+
+def test_supply_log_of_the_two_run_deck_fails():
+    with pytest.raises(measure.MeasureError, match="expected steps"):
+        measure.supply_figures(supply_case("supply_two_run.log"))
+
+
+def test_supply_missing_log_fails(tmp_path):
+    result = run("supply", tmp_path / "run.log")
+    assert result.returncode != 0 and "no log" in result.stderr
+
+
+def test_supply_command_prints_each_placement():
+    result = run("supply", CASES / "supply_placements.log")
+    assert result.returncode == 0
+    assert "step_mv = 0.65\n" in result.stdout
+    assert "column1_transfer_mv = -0.4\n" in result.stdout
 
 
 # ---- settling -------------------------------------------------------------------------------
