@@ -21,11 +21,11 @@ help:
 	    "make layout" "sc_amp drawn, signed off alone, and its picture" "layout/, signoff/sc_amp.toml" "2 min" \
 	    "make frame-cells" "frame with the transistor-level sequencer, against co-simulation" "benches/frame_cells.sp, benches/frame.sp" "60 min" \
 	    "make shifter-crossing" "level shifter at VDDD 1.08 V, VDDA 3.6 V, sf, 0 C" "benches/shifter_crossing.sp" "1 min" \
-	    "make seq-bench" "sequencer bench in Icarus" "rtl/sequencer.sv, tb/seq/" "1 s" \
+	    "make seq-bench" "sequencer bench in Icarus" "rtl/sequencer.sv, tb/seq/" "2 s" \
 	    "make flow-bench" "sequencer through the stock OpenROAD flow, slack, violations" "flow/, rtl/sequencer.sv, FLOW_HOME" "1.5 min" \
 	    "make model" "model bench at every corner" "model/, benches/noise.sp, gain.sp, supply.sp" "5 min" \
 	    "make model-fault" "model bench at tt with the pixel MIM at half its area" "tests/faults/pixel_mim_half.patch" "3 min" \
-	    "make sweep-ripple" "model under VDDA ripple, 1 kHz to 10 MHz, doc/sweep_ripple.md" "runs/results/model_*.json" "20 s" \
+	    "make sweep-ripple" "model under VDDA ripple, 1 kHz to 10 MHz, doc/sweep_ripple.md" "runs/results/model_*.json" "4 s" \
 	    "make results RUN=name" "copies a whole sign-off run's figures into runs/results" "build/signoff, build/runs" "1 s" \
 	    "make datasheet" "doc/datasheet.md and its plots" "runs/results, build/layout (reruns amp)" "1 min" \
 	    "make help" "this table" "" ""
