@@ -77,7 +77,12 @@ xcharge7 E0 0 ase_pulse electrons=30000 ton={t0 + 6*tp + inject} tw=60n
 
 .control
 set num_threads=1
-option reltol=1e-5
+* The reference and the stepped reads share one transient, so reltol 1e-4 suffices: at tt it
+* moved no figure by more than 0.6 uV against 1e-5 and took about half the CPU time. A
+* largest step of 10 ns instead of 3 ns saved 9 % of the time points but moved the edge 5 ns
+* before PHI2 ends by 1.7 uV. There is no reset here, which would restore the options of the
+* netlist header.
+option reltol=1e-4
 save v(outp) v(outn)
 * The 0.1 ns first step keeps the step control from stopping at the first PHI1 edge: with
 * 1 ns, two fast_hot mismatch samples stopped there with 'timestep too small' (design notes,
