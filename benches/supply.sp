@@ -7,7 +7,7 @@
 * one placement each: during the row reset, 5 ns before PHI2 ends, mid-PHI2, just after
 * PHIR opens (these four judged on column 0), and mid-PHI2 of column 1's transfer, judged on
 * column 3, whose top plates float from PHI1 until its own transfer. VDDA falls back 3 ticks
-* after a column-0 sample and settles for 29 ticks before the next PHI1, and the run ends
+* after a column-0 sample and settles for 21 ticks before the next PHI1, and the run ends
 * at the last judged sample. Read 0 against the reference, on both columns, is the null
 * case. Several edges in one read would superpose and could cancel, so each read has one.
 
@@ -15,7 +15,7 @@
 .include include/controls.spice
 
 .param tick    = 15.625n
-.param period  = 56
+.param period  = 48
 .param lead    = 16
 .param tp      = {period*tick}
 .param t0      = {lead*tick}
@@ -24,7 +24,7 @@
 .param sample0 = {25*tick}
 .param sample3 = {47*tick}
 .param back0   = {28*tick}
-.param inject  = {49*tick}
+.param inject  = {30*tick}
 
 * ---- placements ---------------------------------------------------------------------------
 .param place1 = {t0 + 3*tp + 12.5*tick}
@@ -57,8 +57,8 @@ xbench E0 E4 OUTP OUTN lv_rst0 lv_rst1 lv_rst2 lv_rst3 lv_sel0 lv_sel1 lv_sel2 l
 + lv_cs0 lv_cs1 lv_cs2 lv_cs3 lv_phi1 lv_phi2 lv_phir VDDA VDDD 0 bench_channel
 
 * ---- charge -------------------------------------------------------------------------------
-* Each charge lands after the last transfer of the read before, and the first one during the
-* lead-in, after its reset.
+* Each charge lands on pixel 0,0 after column 0's transfer of the read before, while column 1
+* transfers, and the first one during the lead-in, after its reset.
 xcharge0 E0 0 ase_pulse electrons=30000 ton={4*tick} tw=60n
 xcharge1 E0 0 ase_pulse electrons=30000 ton={t0 + 0*tp + inject} tw=60n
 xcharge2 E0 0 ase_pulse electrons=30000 ton={t0 + 1*tp + inject} tw=60n

@@ -50,7 +50,7 @@ def read_figures(text, names):
     return found
 
 
-def read_steps(text, reads=5):
+def read_steps(text, reads=7):
     """Supply deck lines 'step N delta_d delta_p', in volts, one for each placement."""
     try:
         rows = measure.records(text, "step", 3)

@@ -107,8 +107,9 @@ def step_coupling(steps, step_v):
     """Differential and single-ended coupling of each placement from the supply deck.
 
     steps maps each placement's number to (differential change, OUTP change) in volts.
-    Placements 0 to 3 come in the order of PLACEMENTS, and placement 4 is the null case,
-    the first read, which has no edge.
+    Placements 0 to 3 come in the order of PLACEMENTS. Placements 4 and 6 are the null reads
+    of columns 0 and 3, and placement 5 (an edge in column 1's transfer, judged on column 3)
+    is not part of the model's kernel yet.
     """
     differential, single = {}, {}
     for number, name in enumerate(PLACEMENTS):

@@ -95,10 +95,12 @@ def main():
     for name, deck, names in decks:
         logs[name], figures[name] = runs.run_deck(name, deck, folder, header, netlist, names)
 
+    # placements 4 and 6 are the null reads of columns 0 and 3
     steps = runs.read_steps(logs["supply"])
-    if abs(steps[4][0]) >= NULL_LIMIT_V:
-        raise runs.BlockRunError(f"supply null read {steps[4][0] * 1e3:.4f} mV, at least "
-                                 f"{NULL_LIMIT_V * 1e3} mV")
+    for null in (4, 6):
+        if abs(steps[null][0]) >= NULL_LIMIT_V:
+            raise runs.BlockRunError(f"supply null read {null}: {steps[null][0] * 1e3:.4f} mV, "
+                                     f"at least {NULL_LIMIT_V * 1e3} mV")
     differential, single = model.step_coupling(steps, STEP_V)
     capacitors = amplifier_capacitors(Path(netlist).read_text(),
                                       figures["ota"]["c_unit_ff"] * 1e-15)

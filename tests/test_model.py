@@ -149,7 +149,7 @@ def test_missing_or_garbled_figures_fail(case):
 
 def test_read_steps_of_a_supply_run():
     steps = runs.read_steps((CASES / "supply_ok.log").read_text())
-    assert sorted(steps) == [0, 1, 2, 3, 4]
+    assert sorted(steps) == [0, 1, 2, 3, 4, 5, 6]
 
 
 def test_supply_run_with_a_read_missing_fails():
