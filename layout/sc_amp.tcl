@@ -222,14 +222,21 @@ proc m4_to_track {net x y} {
     reach $net $x
 }
 
+# A shield beside a crossing stops 1.2 um short of the axis on each side. b keeps M3 next
+# to the shields up to the axis where a has gone up to M4, which gave b 0.15 fF more to VSS.
 proc draw_tracks {} {
-    global track_y track_x track_w twins twist
+    global track_y track_x track_w twins twist split_shields
     foreach net [array names track_y] {
         set xs [lsort -real $track_x($net)]
         if {[llength $xs] == 0} continue
-        if {[llength $track_y($net)] == 1} {
-            set x2 [expr {max([lindex $xs end], [lindex $xs 0] + 1.0)}]
-            hwire metal3 $track_y($net) [lindex $xs 0] $x2 $track_w($net)
+        if {[llength $track_y($net)] > 1} continue
+        set x1 [lindex $xs 0]
+        set x2 [expr {max([lindex $xs end], $x1 + 1.0)}]
+        if {$net in $split_shields} {
+            hwire metal3 $track_y($net) $x1 -1.2 $track_w($net)
+            hwire metal3 $track_y($net) 1.2 $x2 $track_w($net)
+        } else {
+            hwire metal3 $track_y($net) $x1 $x2 $track_w($net)
         }
     }
     foreach {a b} $twins {
@@ -302,6 +309,7 @@ foreach net {COL0 COLD0 COL1 COLD1 COL2 COLD2 COL3 COLD3} i {0 1 2 3 4 5 6 7} {
 set bus_top 5.8
 set drop_y [expr {$bus_top + 0.8}]
 set shields {SH0 SH1 SH2 SH3 SH4 SH5}
+set split_shields [concat $shields GSH]
 set y $bus_top
 foreach item {{SN SP} SH0 {TP0 TN0} SH1 {TP1 TN1} SH2 {TP2 TN2} SH3 {TP3 TN3} SH4 {OUTN OUTP} SH5} {
     if {[llength $item] == 2} {
@@ -430,8 +438,8 @@ foreach side {-1 1} {
 # Switches and clock lines
 # ==========================================================================================
 # One row of tgates under the bus: PHIR in the dummy column next to Cf, then CS[c] under
-# the outer unit column of column c, which leaves room between CS0 and CS1 for the output
-# risers. The dark-side twin of each switch is its mirror image
+# unit columns 4, 7, 8 and 10, which leaves room between CS0 and CS1 for the output risers
+# and the supply joins. The dark-side twin of each switch is its mirror image
 # and shares its lines.
 
 set switch_y [expr {$bus_bottom - 4.0}]
@@ -472,7 +480,7 @@ foreach o {-1 1} side {P N} {
     tgate rs$side [ux [expr {2 * $o}]] $o $twin $out PHIR PHIRB
     for {set c 0} {$c < 4} {incr c} {
         set plate [expr {$o < 0 ? "TP$c" : "TN$c"}]
-        tgate sw$side$c [ux [expr {$o * (2 * $c + 4)}]] $o $plate $twin CS$c CSB$c
+        tgate sw$side$c [ux [expr {$o * [lindex {4 7 8 10} $c]}]] $o $plate $twin CS$c CSB$c
     }
 }
 
@@ -514,7 +522,9 @@ set input_blocks 6
 
 # Rows under the clock lines: the input pair in its own well (TAIL), the PMOS tail, loads
 # and cascodes, and the NMOS folding devices. Each side of the fold is the mirror of the
-# other. The axis is kept free of M4 between the rows, for the PHIR and PHIRB pair on M5.
+# other. The PHIR and PHIRB pair crosses the OTA on M5 at x = -1.6 and +1.6, so the input
+# and NMOS rows leave the axis free to 1.8 um either side, and the crossings of the twin
+# tracks (within 0.95 um of the axis) lie between the two lines.
 
 # grounded shield between the clock lines and the gate tracks
 set y [expr {[ty PHIRB 0] - 0.95}]
@@ -532,9 +542,10 @@ set below_input [expr {$yi - $wi / 2.0 - 2.3}]
 twin_track FN FP $below_input [expr {$below_input - 0.8}]
 track TAIL [expr {$below_input - 1.6}]
 set pattern {A B B A A B}
+set axis_clear 1.8
 for {set k 1} {$k <= $input_blocks + 1} {incr k} {
     foreach s {-1 1} {
-        set x [expr {$s * (($k - 0.5) * $block_pitch + 0.6)}]
+        set x [expr {$s * (($k - 0.5) * $block_pitch + $axis_clear)}]
         set name in[expr {$s < 0 ? "L" : "R"}]$k
         mos $name pmos $x $yi $wi $li $nfi
         set xo [expr {$x + $s * ($li + 0.38)}]
@@ -558,7 +569,7 @@ for {set k 1} {$k <= $input_blocks + 1} {incr k} {
         to_track $drain $xo $dev($name,yD)
     }
 }
-set input_edge [expr {($input_blocks + 1) * $block_pitch + 0.6}]
+set input_edge [expr {($input_blocks + 1) * $block_pitch + $axis_clear}]
 well [expr {-$input_edge - 1.0}] [expr {$yi - $wi / 2.0 - 2.1}] [expr {$input_edge + 1.0}] $well_top
 
 # SP and SN come down from the bus beside the switch rows, clear of the axis
@@ -583,7 +594,7 @@ set tallest [expr {max($wt, $wc, $ws)}]
 set yp [expr {$y - 5.35 - $tallest / 2.0 - 0.125}]
 mos MT pmos 0 $yp $wt $lt $nft
 foreach s {-1 1} {
-    to_track TAIL [expr {$s * 3.0}] $dev(MT,yD)
+    to_track TAIL [expr {$s * (0.5 * $block_pitch + $axis_clear)}] $dev(MT,yD)
     to_track VDDA_ota [expr {$s * 5.0}] $dev(MT,yS)
     to_track VBP [expr {$s * 7.0}] $dev(MT,yG)
 }
@@ -622,7 +633,7 @@ lassign $size(nmos_casc) wn ln nfn
 lassign $size(nmos_cm) wm lm nfm
 set tallest [expr {max($wb, $wn, $wm)}]
 set yn [expr {$y - 4.0 - $tallest / 2.0 - 0.125}]
-set xb [expr {0.8 + [mos_hw $lb $nfb]}]
+set xb [expr {1.9 + [mos_hw $lb $nfb]}]
 set xn [expr {$xb + [mos_hw $lb $nfb] + 0.2 + [mos_hw $ln $nfn]}]
 set xm [expr {$xn + [mos_hw $ln $nfn] + 0.2 + [mos_hw $lm $nfm]}]
 set nmos_edge [expr {$xm + [mos_hw $lm $nfm]}]
@@ -740,19 +751,17 @@ foreach name {MLX MLY} {
 }
 to_track CMC $source_at(MR) $dev(CMR,yS)
 
-# PHIR and PHIRB leave the bundle as a mirrored pair on M5 straddling the axis, cross the
-# OTA there and turn to their switches' gates just above them
+# PHIR and PHIRB leave the bundle as a mirrored pair on M5 straddling the axis and come
+# down onto their switches' gates. On M4 they would lie over SP_gate's crossing.
 foreach {net name s} {PHIR MR -1 PHIRB MPK 1} {
     lassign $gate_landing($name) xg yg
-    set x [expr {$s * 0.4}]
-    set xt [expr {$s * 1.6}]
+    set x [expr {$s * 1.6}]
     via 3 $x [ty $net $x]
     via 4 $x [ty $net $x] 0.4
     reach $net $x
     vwire metal5 $x [ty $net $x] $yg
-    hwire metal5 $yg $x $xt
-    stack 3 5 $xt $yg
-    hwire metal3 $yg $xt $xg
+    stack 3 5 $x $yg
+    hwire metal3 $yg $x $xg
 }
 
 # sense capacitors: top plate CMC, bottom plate on the output
