@@ -529,11 +529,15 @@ set input_blocks 6
 # grounded shield between the clock lines and the gate tracks
 set y [expr {[ty PHIRB 0] - 0.95}]
 track GSH $y 0.6
-twin_track SP_gate SN_gate [expr {$y - 1.0}] [expr {$y - 1.8}]
+# SP_gate takes the M3 jog at the crossing: its blocks include the outermost one, which
+# gives SP about 0.07 fF more to VSS than SN, and the jog's extra M3 on SP's side offsets
+# part of that
+twin_track SN_gate SP_gate [expr {$y - 1.0}] [expr {$y - 1.8}]
 
 # input pair: two-finger blocks, interleaved A B B A A B | B A A B B A about the axis with
 # a dummy at each end, so that both devices are common centroid and see the well's edges
-# alike (mean distance from the nearest end within one block)
+# alike (the outermost A block sits 4.4 um from the well's end and the outermost B block
+# 7.7 um, and the blocks of each device 13.7 and 14.8 um on average)
 lassign $size(input) wi li nfi
 set block_pitch [expr {2 * [mos_hw $li $nfi] + 0.2}]
 set yi [expr {$y - 1.8 - 0.6 - $wi / 2.0 - 0.125 - 0.6}]
@@ -562,7 +566,6 @@ for {set k 1} {$k <= $input_blocks + 1} {incr k} {
         riser $x $dev($name,yS) [ty TAIL $x]
         reach TAIL $x
         set which [lindex $pattern [expr {$input_blocks - $k}]]
-        if {$s > 0} {set which [expr {$which eq "A" ? "B" : "A"}]}
         set gate [expr {$which eq "A" ? "SP_gate" : "SN_gate"}]
         set drain [expr {$which eq "A" ? "FN" : "FP"}]
         to_track $gate $x $dev($name,yG)
@@ -570,6 +573,11 @@ for {set k 1} {$k <= $input_blocks + 1} {incr k} {
     }
 }
 set input_edge [expr {($input_blocks + 1) * $block_pitch + $axis_clear}]
+
+# both gate tracks run to the outermost block, so each has the same length over the substrate
+foreach net {SP_gate SN_gate} {
+    foreach s {-1 1} {reach $net [expr {$s * (($input_blocks - 0.5) * $block_pitch + $axis_clear)}]}
+}
 well [expr {-$input_edge - 1.0}] [expr {$yi - $wi / 2.0 - 2.1}] [expr {$input_edge + 1.0}] $well_top
 
 # SP and SN come down from the bus beside the switch rows, clear of the axis
