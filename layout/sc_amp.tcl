@@ -518,7 +518,9 @@ set input_blocks 6
 
 # The OTA draws about 400 uA at tt and 520 uA at fast_hot. Each supply enters its OTA and
 # CMFB tracks from both ends, and every supply track and join is 2 um wide, so one end
-# alone would carry 0.26 mA/um at fast_hot and the two together 0.13 mA/um.
+# alone would carry 0.26 mA/um at fast_hot and the two together 0.13 mA/um. The tail and
+# the common-mode sinks, which carry most of the current, reach their supply track through
+# two risers on each side.
 
 # Rows under the clock lines: the input pair in its own well (TAIL), the PMOS tail, loads
 # and cascodes, and the NMOS folding devices. Each side of the fold is the mirror of the
@@ -604,6 +606,7 @@ mos MT pmos 0 $yp $wt $lt $nft
 foreach s {-1 1} {
     to_track TAIL [expr {$s * (0.5 * $block_pitch + $axis_clear)}] $dev(MT,yD)
     to_track VDDA_ota [expr {$s * 5.0}] $dev(MT,yS)
+    to_track VDDA_ota [expr {$s * 9.0}] $dev(MT,yS)
     to_track VBP [expr {$s * 7.0}] $dev(MT,yG)
 }
 set xc [expr {$dev(MT,hw) + 0.2 + [mos_hw $lc $nfc]}]
@@ -658,6 +661,7 @@ foreach {side s fold out} {N -1 FNN AON P 1 FPN AOP} {
     to_track VBNC [pin MNC$side G end] $dev(MNC$side,yG)
     to_track $fold [pin MCM$side D 0] $dev(MCM$side,yD)
     to_track VSS_ota [pin MCM$side S 0] $dev(MCM$side,yS)
+    to_track VSS_ota [pin MCM$side S 1] $dev(MCM$side,yS)
     to_track CMI [pin MCM$side G end] $dev(MCM$side,yG)
     set x [pin MCM$side D end]
     to_track VSS_ota $x [ringtie MCM$side $x]
