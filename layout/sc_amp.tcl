@@ -326,8 +326,8 @@ proc role {j r} {
     set a [expr {abs($j)}]
     set left [expr {$j < 0}]
     if {$a == 1} {
-        set positive [expr {($left && $r == 0) || (!$left && $r == 1)}]
-        return [expr {$positive ? {SP OUTN} : {SN OUTP}}]
+        set feedback_p [expr {($left && $r == 0) || (!$left && $r == 1)}]
+        return [expr {$feedback_p ? {SP OUTN} : {SN OUTP}}]
     }
     if {$a == 2 || $a == 11 || $r < 0 || $r > 1} {return {}}
     set c [expr {($a - 3) / 2}]
@@ -439,15 +439,15 @@ foreach side {-1 1} {
 # ==========================================================================================
 # One row of tgates under the bus: PHIR in the dummy column next to Cf, then CS[c] under
 # unit columns 4, 7, 8 and 10, which leaves room between CS0 and CS1 for the output risers
-# and the supply joins. The dark-side twin of each switch is its mirror image
-# and shares its lines.
+# and the supply joins. The dark-side twin of each switch is its mirror image and shares
+# its lines.
 
 set switch_y [expr {$bus_bottom - 4.0}]
 
 # A grounded shield runs between any two CS or CSB lines, so that every switch line has
 # fixed neighbours on both sides, and every CS pair runs the whole width, so that each pair
-# has the same length, load and neighbours. The supplies are 2 um wide (section OTA).
-# PHIR and PHIRB come last, nearest the OTA, and leave the bundle on the axis.
+# has the same length, load and neighbours. The supplies are 2 um wide for the OTA's
+# current. PHIR and PHIRB come last, nearest the OTA, which they leave for beside the axis.
 set clock_shields {CSH0 CSH1 CSH2 CSH3 CSH4 CSH5 CSH6 CSH7}
 set supply_width 2.0
 track VSS [expr {$switch_y - 4.5}] $supply_width
