@@ -9,7 +9,9 @@ ota.sch  folded-cascode OTA, hv PMOS input
 --------------------------------------------------------} -400 -700 0 0 0.4 0.4 {}
 T {INP rising drives OUTP up and OUTN down.} -400 -560 0 0 0.3 0.3 {}
 T {CMC rising adds sink current and lowers the output common mode.} -400 -520 0 0 0.3 0.3 {}
-T {About 400 uA at tt and 520 uA at fast_hot, where the constant-gm current is 30 % higher.} -400 -480 0 0 0.3 0.3 {}
+T {About 410 uA at tt and 530 uA at fast_hot, where the constant-gm current is 30 % higher.} -400 -480 0 0 0.3 0.3 {}
+T {The cascode gate comes from its own diode rather than VBNC, which held the fold node at 0.22 V} -400 -440 0 0 0.3 0.3 {}
+T {and left the CMC sinks at the edge of triode. VBNC stays a port but drives nothing here.} -400 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 120 0 0 {name=MT l=1u w=208u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 0 {name=l1 lab=VDDA}
 C {lab_pin.sym} -20 120 0 0 {name=l2 lab=VBP}
@@ -44,21 +46,21 @@ C {lab_pin.sym} 20 350 0 0 {name=l21 lab=FN}
 C {lab_pin.sym} -20 380 0 0 {name=l22 lab=CMC}
 C {lab_pin.sym} 20 410 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 380 0 0 {name=l24 lab=VSS}
-T {CMC sink, wide so it saturates at the 0.25 V fold node} 40 420 0 0 0.2 0.2 {}
+T {CMC sink, wide so it saturates at the 0.38 V fold node of slow_cold} 40 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 380 0 0 {name=MCMP l=1u w=136u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 350 0 0 {name=l25 lab=FP}
 C {lab_pin.sym} 400 380 0 0 {name=l26 lab=CMC}
 C {lab_pin.sym} 440 410 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 440 380 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 380 0 0 {name=MNCN l=2u w=112u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 380 0 0 {name=MNCN l=0.75u w=84u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 350 0 0 {name=l29 lab=OUTN}
-C {lab_pin.sym} 820 380 0 0 {name=l30 lab=VBNC}
+C {lab_pin.sym} 820 380 0 0 {name=l30 lab=CASCODE}
 C {lab_pin.sym} 860 410 0 0 {name=l31 lab=FN}
 C {lab_pin.sym} 860 380 0 0 {name=l32 lab=VSS}
-T {cascode in weak inversion lifts the fold node, long for gain} 880 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 380 0 0 {name=MNCP l=2u w=112u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode, short so its gate leaves the fold pole near 700 MHz at slow_cold} 880 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 380 0 0 {name=MNCP l=0.75u w=84u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 350 0 0 {name=l33 lab=OUTP}
-C {lab_pin.sym} 1240 380 0 0 {name=l34 lab=VBNC}
+C {lab_pin.sym} 1240 380 0 0 {name=l34 lab=CASCODE}
 C {lab_pin.sym} 1280 410 0 0 {name=l35 lab=FP}
 C {lab_pin.sym} 1280 380 0 0 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 380 0 0 {name=MPCN l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -83,6 +85,18 @@ C {lab_pin.sym} 860 610 0 0 {name=l49 lab=VDDA}
 C {lab_pin.sym} 820 640 0 0 {name=l50 lab=VBP}
 C {lab_pin.sym} 860 670 0 0 {name=l51 lab=XP}
 C {lab_pin.sym} 860 640 0 0 {name=l52 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 640 0 0 {name=MGS l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 610 0 0 {name=l53 lab=VDDA}
+C {lab_pin.sym} 1240 640 0 0 {name=l54 lab=VBP}
+C {lab_pin.sym} 1280 670 0 0 {name=l55 lab=CASCODE}
+C {lab_pin.sym} 1280 640 0 0 {name=l56 lab=VDDA}
+T {cascode gate current, one VBP unit} 1300 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 640 0 0 {name=MGD l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 610 0 0 {name=l57 lab=CASCODE}
+C {lab_pin.sym} 1660 640 0 0 {name=l58 lab=CASCODE}
+C {lab_pin.sym} 1700 670 0 0 {name=l59 lab=VSS}
+C {lab_pin.sym} 1700 640 0 0 {name=l60 lab=VSS}
+T {narrow diode, sets the fold node 0.38 to 0.55 V} 1720 680 0 0 0.2 0.2 {}
 C {ipin.sym} -1000 -400 0 0 {name=p1 lab=INP}
 C {ipin.sym} -1000 -360 0 0 {name=p2 lab=INN}
 C {opin.sym} -1000 -320 0 0 {name=p3 lab=OUTP}
