@@ -502,23 +502,26 @@ foreach net {PHI1 PHI1B PHI2 PHI2B} {
 # OTA
 # ==========================================================================================
 # Sizes follow xschem/ota.sch: finger width, length and finger count of each device (the
-# totals are what LVS compares).
+# totals are what LVS compares). The cascode gate's source and diode (MGS, MGD) are drawn
+# as two mirrored halves.
 #   device         w      l     nf
 set ota_size {
     input          8.0    0.4   2
     tail          13.0    1.0   16
     pmos_casc     10.0    0.5   2
     pmos_src      20.0    1.0   2
+    gate_src       4.0    1.0   1
     nmos_bias      2.0    1.0   2
-    nmos_casc     14.0    2.0   8
+    nmos_casc     14.0    0.75  6
     nmos_cm       17.0    1.0   8
+    gate_diode     0.5    2.0   1
 }
 foreach {device w l nf} $ota_size {set size($device) [list $w $l $nf]}
 set input_blocks 6
 
-# The OTA draws about 400 uA at tt and 520 uA at fast_hot. Each supply enters its OTA and
+# The OTA draws about 410 uA at tt and 530 uA at fast_hot. Each supply enters its OTA and
 # CMFB tracks from both ends, and every supply track and join is 2 um wide, so one end
-# alone would carry 0.26 mA/um at fast_hot and the two together 0.13 mA/um. The tail and
+# alone would carry 0.27 mA/um at fast_hot and the two together 0.13 mA/um. The tail and
 # the common-mode sinks, which carry most of the current, reach their supply track through
 # two risers on each side.
 
@@ -611,7 +614,9 @@ foreach s {-1 1} {
 }
 set xc [expr {$dev(MT,hw) + 0.2 + [mos_hw $lc $nfc]}]
 set xs [expr {$xc + [mos_hw $lc $nfc] + 0.2 + [mos_hw $ls $nfs]}]
-set pmos_edge [expr {$xs + [mos_hw $ls $nfs]}]
+lassign $size(gate_src) wg lg nfg
+set xgs [expr {$xs + [mos_hw $ls $nfs] + 0.2 + [mos_hw $lg $nfg]}]
+set pmos_edge [expr {$xgs + [mos_hw $lg $nfg]}]
 foreach {side s x_node out} {N -1 XN AON P 1 XP AOP} {
     mos MPC$side pmos [expr {$s * $xc}] $yp $wc $lc $nfc
     mos MPS$side pmos [expr {$s * $xs}] $yp $ws $ls $nfs
@@ -622,6 +627,12 @@ foreach {side s x_node out} {N -1 XN AON P 1 XP AOP} {
     to_track VDDA_ota [pin MPS$side S 0] $dev(MPS$side,yS)
     to_track VBP [pin MPS$side G 0] $dev(MPS$side,yG)
     to_track VDDA_ota [pin MPS$side D 0] [ringtie MPS$side [pin MPS$side D 0]]
+
+    # cascode gate source, its drain down to the CASCODE track
+    mos MGS$side pmos [expr {$s * $xgs}] $yp $wg $lg $nfg [expr {$s > 0}]
+    set riser_gate($side) [expr {$s * ($xgs + 0.69)}]
+    to_track VDDA_ota [expr {$s * ($xgs - 0.69)}] $dev(MGS$side,yS)
+    to_track VBP [expr {$s * $xgs}] $dev(MGS$side,yG)
 }
 foreach s {-1 1} {
     set x [expr {$s * ($dev(MT,hw) - 1.0)}]
@@ -636,18 +647,25 @@ track FNN $y
 track FPN $y
 track AON [expr {$y - 0.8}]
 track AOP [expr {$y - 0.8}]
-track VBNC [expr {$y - 1.6}]
+track CASCODE [expr {$y - 1.6}]
 track VBN [expr {$y - 2.4}]
 track CMI [expr {$y - 3.2}]
+
+# VBNC drives nothing in this OTA and stays a port, so its track is a stub on the axis
+track VBNC [expr {$y - 4.0}]
+reach VBNC -1.0
+reach VBNC 1.0
 lassign $size(nmos_bias) wb lb nfb
 lassign $size(nmos_casc) wn ln nfn
 lassign $size(nmos_cm) wm lm nfm
 set tallest [expr {max($wb, $wn, $wm)}]
-set yn [expr {$y - 4.0 - $tallest / 2.0 - 0.125}]
+set yn [expr {$y - 4.8 - $tallest / 2.0 - 0.125}]
 set xb [expr {1.9 + [mos_hw $lb $nfb]}]
 set xn [expr {$xb + [mos_hw $lb $nfb] + 0.2 + [mos_hw $ln $nfn]}]
 set xm [expr {$xn + [mos_hw $ln $nfn] + 0.2 + [mos_hw $lm $nfm]}]
-set nmos_edge [expr {$xm + [mos_hw $lm $nfm]}]
+lassign $size(gate_diode) wd ld nfd
+set xd [expr {$xm + [mos_hw $lm $nfm] + 0.2 + [mos_hw $ld $nfd]}]
+set nmos_edge [expr {$xd + [mos_hw $ld $nfd]}]
 track VSS_ota [expr {$yn - $tallest / 2.0 - 2.4}] $supply_width
 foreach {side s fold out} {N -1 FNN AON P 1 FPN AOP} {
     mos MS$side nmos [expr {$s * $xb}] $yn $wb $lb $nfb
@@ -658,7 +676,7 @@ foreach {side s fold out} {N -1 FNN AON P 1 FPN AOP} {
     to_track VBN [pin MS$side G 0] $dev(MS$side,yG)
     to_track $out [pin MNC$side D 0] $dev(MNC$side,yD)
     to_track $fold [pin MNC$side S 0] $dev(MNC$side,yS)
-    to_track VBNC [pin MNC$side G end] $dev(MNC$side,yG)
+    to_track CASCODE [pin MNC$side G end] $dev(MNC$side,yG)
     to_track $fold [pin MCM$side D 0] $dev(MCM$side,yD)
     to_track VSS_ota [pin MCM$side S 0] $dev(MCM$side,yS)
     to_track VSS_ota [pin MCM$side S 1] $dev(MCM$side,yS)
@@ -670,6 +688,15 @@ foreach {side s fold out} {N -1 FNN AON P 1 FPN AOP} {
 
     # output from the PMOS cascode down to the output track
     to_track $out $riser_out($side) $dev(MPC$side,yD)
+
+    # cascode gate diode
+    set x [expr {$s * $xd}]
+    mos MGD$side nmos $x $yn $wd $ld $nfd [expr {$s > 0}]
+    set pitch_d [expr {$ld + 0.38}]
+    to_track CASCODE $x $dev(MGD$side,yG)
+    to_track CASCODE [expr {$x + $s * $pitch_d / 2.0}] $dev(MGD$side,yD)
+    to_track VSS_ota [expr {$x - $s * $pitch_d / 2.0}] $dev(MGD$side,yS)
+    to_track CASCODE $riser_gate($side) $dev(MGS$side,yD)
 }
 
 # fold nodes from the input pair's tracks down to the NMOS row, outside the input and
@@ -800,7 +827,7 @@ foreach {o bottom} {-1 OUTN_cm 1 OUTP_cm} {
 # between the two supply straps on one side and a grounded riser on the other, so each has
 # the same neighbours as its twin.
 
-set join_x [expr {max($nmos_edge, 31.65) + 2.0}]
+set join_x [expr {max($nmos_edge + 2.0, [ux 4] + 4.0)}]
 proc join_wide {a b x} {
     global supply_width
     set ya [ty $a $x]
