@@ -277,19 +277,19 @@ set twins {}
 # ==========================================================================================
 # Capacitor array
 # ==========================================================================================
-# Two rows of 20 half units (about 52 fF, half the 100 fF unit by the kit's area and
-# perimeter terms) at a 9.1 um pitch, in a ring of dummy units. Unit column j = +-1 .. +-11
+# Two rows of 20 half units (5.71 um square, 49.8 fF, half the 8.1 um unit by the kit's
+# model of 1.5 fF/um2 and 40 aF/um) at a 9.1 um pitch, in a ring of dummy units. Unit column j = +-1 .. +-11
 # sits at x = +-(|j| - 0.5) pitch, so the axis runs through the gap between j = -1 and +1.
 #   j = +-1     Cf_p at (-1, 0) and (+1, 1), Cf_n at (+1, 0) and (-1, 1)
 #   j = +-2     dummy, so that no top-plate lane runs beside a Cf bottom-plate riser
 #   j = +-3..10 column c = (|j| - 3) / 2: Cs_p[c] at (-j, 0) and (+j, 1), Cs_n[c] at the
 #               mirror places (+j, 0) and (-j, 1)
 # Every Cs and Cf then has its centroid on the axis between the rows, and each twin pair
-# takes mirror places. Each 2.24 um gap holds three lanes: the lane next to a unit
+# takes mirror places. Each 2.19 um gap holds three lanes: the lane next to a unit
 # carries its top plate down on M3, the middle lane a shield or a bottom plate on M4.
 
 set pitch 9.1
-set unit_side 5.66
+set unit_side 5.71
 set half_plate [expr {$unit_side / 2.0 + 0.6}]
 set lane [expr {$half_plate + 0.5}]
 set unit [magic::gencell_makecell sg13g2::cap_cmim w $unit_side l $unit_side]

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------------------
 * sc_amp.spice  fully differential switched-capacitor amplifier
 * ------------------------------------------------------------------------------------------
-* Every capacitor is built of half units (cap_cmim 5.66 um square, about 52 fF, half the
-* 8.1 um unit by the kit's area and perimeter terms): four for each Cs and two for each Cf,
+* Every capacitor is built of half units (cap_cmim 5.71 um square, 49.8 fF, half the
+* 8.1 um unit by the kit's model of 1.5 fF/um2 and 40 aF/um): four for each Cs and two for each Cf,
 * so that Cs/Cf is exactly 2 and each Cf can be split about the centroid of the Cs array.
 * Top plates (PLUS) are on the floating side: the switch side of each Cs and the summing
 * node of each Cf. Bottom plates sit on the driven column and output nodes, where their
@@ -18,38 +18,38 @@
 * CMC, and the stability bench breaks the loops there, because the extracted cell is flat.
 
 * ---- sampling capacitors, four half units each ------------------------------------------
-xcsp0_0 TP0 COL0 cap_cmim w=5.66u l=5.66u
-xcsp0_1 TP0 COL0 cap_cmim w=5.66u l=5.66u
-xcsp0_2 TP0 COL0 cap_cmim w=5.66u l=5.66u
-xcsp0_3 TP0 COL0 cap_cmim w=5.66u l=5.66u
-xcsn0_0 TN0 COLD0 cap_cmim w=5.66u l=5.66u
-xcsn0_1 TN0 COLD0 cap_cmim w=5.66u l=5.66u
-xcsn0_2 TN0 COLD0 cap_cmim w=5.66u l=5.66u
-xcsn0_3 TN0 COLD0 cap_cmim w=5.66u l=5.66u
-xcsp1_0 TP1 COL1 cap_cmim w=5.66u l=5.66u
-xcsp1_1 TP1 COL1 cap_cmim w=5.66u l=5.66u
-xcsp1_2 TP1 COL1 cap_cmim w=5.66u l=5.66u
-xcsp1_3 TP1 COL1 cap_cmim w=5.66u l=5.66u
-xcsn1_0 TN1 COLD1 cap_cmim w=5.66u l=5.66u
-xcsn1_1 TN1 COLD1 cap_cmim w=5.66u l=5.66u
-xcsn1_2 TN1 COLD1 cap_cmim w=5.66u l=5.66u
-xcsn1_3 TN1 COLD1 cap_cmim w=5.66u l=5.66u
-xcsp2_0 TP2 COL2 cap_cmim w=5.66u l=5.66u
-xcsp2_1 TP2 COL2 cap_cmim w=5.66u l=5.66u
-xcsp2_2 TP2 COL2 cap_cmim w=5.66u l=5.66u
-xcsp2_3 TP2 COL2 cap_cmim w=5.66u l=5.66u
-xcsn2_0 TN2 COLD2 cap_cmim w=5.66u l=5.66u
-xcsn2_1 TN2 COLD2 cap_cmim w=5.66u l=5.66u
-xcsn2_2 TN2 COLD2 cap_cmim w=5.66u l=5.66u
-xcsn2_3 TN2 COLD2 cap_cmim w=5.66u l=5.66u
-xcsp3_0 TP3 COL3 cap_cmim w=5.66u l=5.66u
-xcsp3_1 TP3 COL3 cap_cmim w=5.66u l=5.66u
-xcsp3_2 TP3 COL3 cap_cmim w=5.66u l=5.66u
-xcsp3_3 TP3 COL3 cap_cmim w=5.66u l=5.66u
-xcsn3_0 TN3 COLD3 cap_cmim w=5.66u l=5.66u
-xcsn3_1 TN3 COLD3 cap_cmim w=5.66u l=5.66u
-xcsn3_2 TN3 COLD3 cap_cmim w=5.66u l=5.66u
-xcsn3_3 TN3 COLD3 cap_cmim w=5.66u l=5.66u
+xcsp0_0 TP0 COL0 cap_cmim w=5.71u l=5.71u
+xcsp0_1 TP0 COL0 cap_cmim w=5.71u l=5.71u
+xcsp0_2 TP0 COL0 cap_cmim w=5.71u l=5.71u
+xcsp0_3 TP0 COL0 cap_cmim w=5.71u l=5.71u
+xcsn0_0 TN0 COLD0 cap_cmim w=5.71u l=5.71u
+xcsn0_1 TN0 COLD0 cap_cmim w=5.71u l=5.71u
+xcsn0_2 TN0 COLD0 cap_cmim w=5.71u l=5.71u
+xcsn0_3 TN0 COLD0 cap_cmim w=5.71u l=5.71u
+xcsp1_0 TP1 COL1 cap_cmim w=5.71u l=5.71u
+xcsp1_1 TP1 COL1 cap_cmim w=5.71u l=5.71u
+xcsp1_2 TP1 COL1 cap_cmim w=5.71u l=5.71u
+xcsp1_3 TP1 COL1 cap_cmim w=5.71u l=5.71u
+xcsn1_0 TN1 COLD1 cap_cmim w=5.71u l=5.71u
+xcsn1_1 TN1 COLD1 cap_cmim w=5.71u l=5.71u
+xcsn1_2 TN1 COLD1 cap_cmim w=5.71u l=5.71u
+xcsn1_3 TN1 COLD1 cap_cmim w=5.71u l=5.71u
+xcsp2_0 TP2 COL2 cap_cmim w=5.71u l=5.71u
+xcsp2_1 TP2 COL2 cap_cmim w=5.71u l=5.71u
+xcsp2_2 TP2 COL2 cap_cmim w=5.71u l=5.71u
+xcsp2_3 TP2 COL2 cap_cmim w=5.71u l=5.71u
+xcsn2_0 TN2 COLD2 cap_cmim w=5.71u l=5.71u
+xcsn2_1 TN2 COLD2 cap_cmim w=5.71u l=5.71u
+xcsn2_2 TN2 COLD2 cap_cmim w=5.71u l=5.71u
+xcsn2_3 TN2 COLD2 cap_cmim w=5.71u l=5.71u
+xcsp3_0 TP3 COL3 cap_cmim w=5.71u l=5.71u
+xcsp3_1 TP3 COL3 cap_cmim w=5.71u l=5.71u
+xcsp3_2 TP3 COL3 cap_cmim w=5.71u l=5.71u
+xcsp3_3 TP3 COL3 cap_cmim w=5.71u l=5.71u
+xcsn3_0 TN3 COLD3 cap_cmim w=5.71u l=5.71u
+xcsn3_1 TN3 COLD3 cap_cmim w=5.71u l=5.71u
+xcsn3_2 TN3 COLD3 cap_cmim w=5.71u l=5.71u
+xcsn3_3 TN3 COLD3 cap_cmim w=5.71u l=5.71u
 
 * ---- column switches, one pair per CS line ---------------------------------------------
 xswp0 TP0 SP CS0 CSB0 VDDA VSS tgate
@@ -62,10 +62,10 @@ xswp3 TP3 SP CS3 CSB3 VDDA VSS tgate
 xswn3 TN3 SN CS3 CSB3 VDDA VSS tgate
 
 * ---- feedback and its reset --------------------------------------------------------------
-xcfp_0 SP OUTN cap_cmim w=5.66u l=5.66u
-xcfp_1 SP OUTN cap_cmim w=5.66u l=5.66u
-xcfn_0 SN OUTP cap_cmim w=5.66u l=5.66u
-xcfn_1 SN OUTP cap_cmim w=5.66u l=5.66u
+xcfp_0 SP OUTN cap_cmim w=5.71u l=5.71u
+xcfp_1 SP OUTN cap_cmim w=5.71u l=5.71u
+xcfn_0 SN OUTP cap_cmim w=5.71u l=5.71u
+xcfn_1 SN OUTP cap_cmim w=5.71u l=5.71u
 xrsp SP OUTN PHIR PHIRB VDDA VSS tgate
 xrsn SN OUTP PHIR PHIRB VDDA VSS tgate
 
