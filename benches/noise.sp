@@ -85,7 +85,9 @@ xctcheck tnode 0 cap_cmim w=8.1u l=8.1u
 
 * The simulator's temperature, read back as a voltage for the kT terms
 btemperature temperature 0 v=temper
+* Cf is two 5.71 um half units in the drawn amplifier; the side checks use one 8.1 um unit.
 .csparam logic={vddd} qe=1.602177e-19 boltzmann=1.380649e-23 unit_f={cap_carea*8.1*8.1 + 40e-18*4*8.1}
+.csparam cf_f={2*(cap_carea*5.71*5.71 + 40e-18*4*5.71)}
 
 * The integration time is the frame bench's longest, row 3 from the end of FLUSH to its
 * signal sample. The a-Se model gives 1 pA a pixel unit, so the dark electrode's four units
@@ -160,7 +162,7 @@ if mag(v(outp)) > 1e-3*mag(v(xbench.xchannel.xamp.sp)) | mag(v(outn)) > 1e-3*mag
   echo "error: the outputs are not at AC ground in the summing-node run"
   quit 1
 end
-if island_p < unit_f | island_n < unit_f
+if island_p < cf_f | island_n < cf_f
   echo "error: a summing node reads less than its own Cf"
   quit 1
 end
@@ -170,7 +172,7 @@ set island_n = "$&island_n"
 * ---- sum ----------------------------------------------------------------------------------
 let pixel_e2 = 2*$kt*($node_f + $node_f^2/$dark_f)/qe^2
 let shot_e2 = (idark_active + idark_dark*($node_f/$dark_f)^2)*tint/qe
-let caps_v2 = $kt*($island_p + $island_n)/unit_f^2
+let caps_v2 = $kt*($island_p + $island_n)/cf_f^2
 let chain_e2 = ((2*$held_rms)^2 + $phi2_rms^2)/$cg_v^2
 let noise_e = sqrt(pixel_e2 + shot_e2 + caps_v2/$cg_v^2 + chain_e2)
 let pixel_ktc_e = sqrt(pixel_e2)
@@ -180,8 +182,8 @@ let chain_e = sqrt(chain_e2)
 let chain_uv = sqrt((2*$held_rms)^2 + $phi2_rms^2)*1e6
 let island_ff = ($island_p + $island_n)/2*1e15
 let node_ff = $node_f*1e15
-let csum_ff = (($island_p + $island_n)/2 - unit_f)*1e15
-let phir_ktc_e = sqrt($kt*($island_p + $island_n)/unit_f^2)/$cg_v
+let csum_ff = (($island_p + $island_n)/2 - cf_f)*1e15
+let phir_ktc_e = sqrt($kt*($island_p + $island_n)/cf_f^2)/$cg_v
 let noise_cg_uv = $cg_v*1e6
 let rppd_ktc_ratio = $rppd_rms^2/($kt/unit_f)
 let tgate_ktc_ratio = $tgate_rms^2/($kt/unit_f)

@@ -213,7 +213,100 @@ says.
 
      - supply bench (step_mv), four placements in four reads and a null read.
 
-4. Changes to the plan made while building
+4. Findings on the signed-off channel
+=====================================
+
+The signed-off channel was read again as netlists, extraction and benches, and the plan was
+revised with the fixes below. DR-32 belongs to the stage that draws the remaining leaves and
+is carried in signoff/pending until then. Figures of the runs named here are in
+doc/design_notes.md, section 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-25
+     - With all four columns stepping full scale after a zero row, the held PHI1 error at 80
+       ns was 0.15 to 0.45 % on the extracted amplifier, because one dark line carried the
+       four Cs_n twins.
+     - serious
+     - The dark pixel of each row is four pixel units under one electrode, each unit on its
+       own dark line COLD[c] and sink into Cs_n[c].
+     - settle bench (one and four columns, after a zero row and the reverse, every twin
+       pair), amp bench (every capacitor), both at every corner at 0 and 70 C.
+   * - DR-26
+     - The DM margin was 43 to 51 deg in the reset state (PHIR with every CS open), which
+       the stab bench did not apply.
+     - serious
+     - Short NMOS cascode on its own gate diode, so the fold pole moves out.
+     - stab bench: both loops in the transfer, sampling and reset states, worst printed.
+   * - DR-27
+     - The first drawing coupled the clock lines to the two outputs unequally, left the SP
+       gate track unshielded and kept Cf away from the Cs centroid.
+     - serious
+     - Symmetric redraw of layout/sc_amp.tcl (PHIR and PHIRB mirrored on the axis, shields,
+       Cf split common-centroid, supplies from both sides, finer input interleave).
+     - coupling table from scripts/coupling.py; 30-sample run of the output at 0 e-
+       (runs/mismatch.toml); supply bench on the extraction.
+   * - DR-28
+     - The model's gain excess comes from the summing node's coupling to its own top plate.
+     - minor
+     - Later stage (model): effective Cs read from the extraction.
+     - model bench (cg_error_pct); carried with the model stage.
+   * - DR-29
+     - The supply kernel of the model is blind outside the read window.
+     - minor
+     - Later stage (model): kernel measured over the whole frame.
+     - carried with the model stage.
+   * - DR-30
+     - The sampling kT/C was counted twice, the dark-current shot noise was missing, and
+       the bias core gave 39 % of the PHI1 integral.
+     - minor
+     - Each term counted once, shot noise of both pixels over the integration time with the
+       dark node's own capacitance. With the new dark path the split by device gives the
+       bias cell under 0.1 % of either integral, so no decoupling was added.
+     - noise bench (noise_e, shot_e, dark_node_ff).
+   * - DR-31
+     - A first use failed on a fresh machine (missing matplotlib, PYTHON_EXE, a bare xschem
+       error, no help, silent long targets).
+     - minor
+     - Set-up in the README and .ci/run, defaults and `make check`, `make help`, progress
+       lines, documents written only after every step.
+     - tests/test_make_check.py; .ci/run on a clean clone.
+   * - DR-32
+     - The pixel MIM and start-up faults go blind once their leaves are drawn.
+     - serious
+     - Later stage: the faults move into the drawing scripts.
+     - carried in signoff/pending until the leaves are drawn.
+   * - DR-33
+     - The amp row stepping the dark lines too would leave no differential step to judge.
+     - minor
+     - Active lines step, dark lines stay; PHI1 judged on every capacitor, PHI2 on the
+       differential output.
+     - amp bench.
+   * - DR-34
+     - Four dark units against the specification's 4x5 array.
+     - minor
+     - The README says that each dark pixel is four units under one electrode.
+     - README, section 1.
+   * - DR-35
+     - The additions would take CI past 200 CPU-min.
+     - serious
+     - One-transient supply bench; time of each bench recorded.
+     - .ci/run time report; design notes, section 9.
+   * - DR-36
+     - A plain wire joining the dark units dilutes their coupling ratios.
+     - minor
+     - The units join through their shared electrode (four units of a-Se capacitance and
+       dark current); no wire load is added to the dark node.
+     - spice/pixel_array.spice; benches/include/ase.spice; supply bench.
+
+5. Changes to the plan made while building
 ==========================================
 
 The changes below alter the plan's timing or levels. Each was checked against the cases

@@ -21,8 +21,8 @@ import channel_model as model                  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP_V = 0.02
-UNIT_SIZE = 8.1e-6
-# the supply bench's own bound on the null read, below which the two runs agree
+UNIT_SIZE = 5.71e-6
+# the supply bench's own bound on its null reads
 NULL_LIMIT_V = runs.measure.NULL_LIMIT_MV * 1e-3
 
 

@@ -177,9 +177,9 @@ def test_flatten_of_a_missing_include_fails(tmp_path):
 
 def test_capacitors_of_an_extracted_amplifier():
     text = (CASES / "model_sc_amp.spice").read_text()
-    capacitors = model_bench.amplifier_capacitors(text, 100e-15)
+    capacitors = model_bench.amplifier_capacitors(text, 50e-15)
     cs, cf = capacitors["p"]
-    # two units and 1.5 fF of wiring against one unit and 5 fF of wiring
+    # four half units and 1.5 fF of wiring against two half units and 5 fF of wiring
     assert cs == pytest.approx(201.5e-15)
     assert cf == pytest.approx(105.0e-15)
     cs, cf = capacitors["n"]
@@ -191,14 +191,14 @@ def test_amplifier_without_its_feedback_unit_fails():
     text = (CASES / "model_sc_amp.spice").read_text()
     cut = "\n".join(line for line in text.splitlines() if "sp OUTN cap_cmim" not in line)
     with pytest.raises(runs.BlockRunError):
-        model_bench.amplifier_capacitors(cut, 100e-15)
+        model_bench.amplifier_capacitors(cut, 50e-15)
 
 
 def test_amplifier_with_a_foreign_capacitor_fails():
     text = (CASES / "model_sc_amp.spice").read_text()
-    text = text.replace("X9 sp OUTN cap_cmim l=8.1u w=8.1u", "X9 sp OUTN cap_cmim l=4u w=4u")
+    text = text.replace("X9 sp OUTN cap_cmim l=5.71u w=5.71u", "X9 sp OUTN cap_cmim l=4u w=4u")
     with pytest.raises(runs.BlockRunError):
-        model_bench.amplifier_capacitors(text, 100e-15)
+        model_bench.amplifier_capacitors(text, 50e-15)
 
 
 # ---- model bench ---------------------------------------------------------------------------

@@ -26,7 +26,7 @@ ccoupn sign INN 1
 
 * ---- capacitor unit -----------------------------------------------------------------------
 vunit unit 0 dc 0 ac 1
-xunit unit 0 cap_cmim w=8.1u l=8.1u
+xunit unit 0 cap_cmim w=5.71u l=5.71u
 
 .nodeset v(outp)={18/50*vdd} v(outn)={18/50*vdd} v(inp)={18/50*vdd} v(inn)={18/50*vdd}
 
