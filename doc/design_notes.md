@@ -632,3 +632,140 @@ limits, and the rerun of 2026-12-23 gave the figures of item 5.3.
 took the commit of the checkout that it ran in and the time of the copy. It now takes the
 commit of the checkout that holds the sign-off folder (22f8c2f for run ci8) and the time of
 the channel's report, which the sign-off writes last.
+
+## 9. Worst cases closed
+
+The benches of the settling, stability, amplifier and supply rows were first made to drive
+the worst case that the product meets, and then run on the circuit as signed off in run ci9
+before anything was mended. The items below give what they found and the repairs.
+
+**9.1 PHI1 missed 0.1 % with every column stepping.** The settle bench stepped column 0
+alone. It now runs two transients, one stepping column 0 and one stepping all four columns,
+each with two reads: row 0 at full scale after row 1, a zero row, and row 2, a zero row,
+after row 3, which holds full scale unreset as the last row of EXPOSE does. PHI1 is judged on
+every twin pair, PHI2 on the output, each error as a share of the phase's largest step.
+Run on the signed-off channel (commit c9a1fa8 with the new bench, extracted sc_amp of run
+ci9, `signoff sim` run settle_new_old), PHI1 missed at every corner, as the table below
+gives in percent. PHI2 stayed within 0.0044 %.
+
+| Corner    | 0 C   | 70 C  |
+|-----------|-------|-------|
+| tt        | 0.357 | 0.398 |
+| slow_cold | 0.454 | 0.451 |
+| fast_hot  | 0.152 | 0.213 |
+
+The dark line COLD carried the four Cs_n twins, so it recovered about four times slower
+than an active line. The dark pixel of each row is now four pixel units under one
+electrode, each unit on its own dark line COLD[c] with its own sink into Cs_n[c], so that
+every Cs_n[c] sees one follower, one sink and one line in every phase. The units join
+through the electrode, whose a-Se capacitance and dark current the bench scales by four,
+and no wire load is added to the dark node. On the schematic amplifier (run settle_all) the
+worst PHI1 error fell to 0.0045 % and PHI2 stayed at 0.0014 %. In read B the held voltage
+hardly moves, because the top plates float and follow the rising columns until CS closes,
+so that read is judged against the full-scale span.
+
+**9.2 Phase margin of 43 to 51 deg between transfers.** The stability bench held the
+transfer state only. It now breaks both loops at the loop-break ports in each of three
+states (transfer, PHIR with every CS closed, PHIR with every CS open), with the pixel array
+and the eight sinks on the columns, and prints the worst. On the schematic, the margins of
+the old OTA and of the repaired one are given below in degrees, DM then CM, with the
+crossovers in MHz (runs stab_before and stab_after of the OTA work, commit 9b3761a for the
+old OTA).
+
+| Corner    | State    | Before, deg | Before, MHz   | After, deg  | After, MHz    |
+|-----------|----------|-------------|---------------|-------------|---------------|
+| tt        | transfer | 86.8 / 82.9 | 31.1 / 31.0   | 94.0 / 87.0 | 34.5 / 33.7   |
+| tt        | sample   | 63.0 / 69.7 | 93.4 / 18.4   | 81.6 / 72.7 | 106.0 / 20.7  |
+| tt        | reset    | 47.2 / 72.5 | 127.6 / 29.6  | 72.1 / 76.6 | 146.5 / 31.8  |
+| slow_cold | transfer | 87.9 / 82.7 | 26.5 / 28.3   | 94.7 / 86.6 | 29.3 / 30.8   |
+| slow_cold | sample   | 66.3 / 71.8 | 77.0 / 16.9   | 83.2 / 74.7 | 86.9 / 18.9   |
+| slow_cold | reset    | 50.9 / 73.2 | 105.9 / 27.2  | 73.8 / 77.2 | 120.6 / 29.3  |
+| fast_hot  | transfer | 85.7 / 83.0 | 36.0 / 33.8   | 93.3 / 87.7 | 39.7 / 36.4   |
+| fast_hot  | sample   | 59.1 / 67.4 | 111.6 / 19.8  | 79.5 / 70.2 | 126.9 / 21.9  |
+| fast_hot  | reset    | 42.8 / 71.7 | 153.1 / 31.7  | 69.9 / 75.9 | 177.0 / 33.8  |
+
+The 112/2 um cascode put 458 fF on the fold node at 0.55 mS (slow_cold), so the fold pole
+sat near 165 MHz, below the reset state's crossover. A shorter cascode alone cut A0 to
+64.1 dB, and twice the output-branch current cut it to 61.8 dB, because VBNC held the fold
+node at 0.17 to 0.22 V, where the CMC sinks reach the edge of triode. The cascode is now
+84/0.75 um, and its gate comes from a 1/2 um diode fed by one VBP unit, which puts the fold
+node at 0.38 to 0.55 V and the fold pole near 700 MHz (estimate from the operating point).
+A0 is 69.1 to 69.7 dB, and the PHI2 time constant at slow_cold is 5.4 ns. VBNC no longer
+drives the OTA, so items 2.2 and 2.7 describe the earlier OTA. The OTA draws 409, 326 and
+532 uA at tt, slow_cold and fast_hot, one unit current more than before for the gate diode.
+On the extracted amplifier (run ext1) the worst margins are 69.3 deg DM (fast_hot, reset)
+and 66.4 deg CM (fast_hot, sample).
+
+**9.3 The stability bench spent its time in operating points.** Each AC analysis repeats
+the operating point, and with the pixel array on the columns each took 2 to 6 s of gmin
+stepping. A nodeset on CMC cut the PHIR states to 0.2 s but sent the transfer state into
+ngspice's transient operating point with the outputs at 2.7 V, so no nodeset is used and a
+corner takes about 30 s.
+
+**9.5 Noise terms.** The estimate counted the sampling kT/C of Cs twice (the switch noise that
+makes it is inside the PHI1 integral) and left out the dark-current shot noise. The pixel
+term is now 2kT (C_a + C_a^2/C_d), with the dark node's own capacitance C_d from a second AC
+probe (118 fF at tt against 29.6 fF for an active node), and the shot noise of both pixels
+over the frame bench's longest integration of 3.6 us adds 5.3 e-. At tt and 70 C on the
+schematic the estimate went from 181.9 e- (run noise_base, new dark path, old counting) to
+150.1 e- (run noise_new). A split of both .noise integrals by device (run noise_base) gave
+the bias cell 0.00 % of the PHI1 integral and 0.01 % of the PHI2 integral, because every
+twin now sees the same sink and bias noise arrives as common mode. The 39 % bias share of
+the review came from the single dark line, so no bias node was decoupled. The largest
+shares of the PHI1 integral are the column-sink mirrors (33 %), the followers and select
+devices (39 %) and the CS switches (14 %).
+
+**9.6 Column-sink mirror out of saturation.** The mirror device sat 37 to 42 mV below
+V_DSAT at every corner. A wider cascode (20/0.5 um in four fingers, from 3/0.5 um) has a
+lower V_GS, which lifts the mirror drain, and the mirror now sits 54, 37 and 72 mV past
+V_DSAT at tt, slow_cold and fast_hot (plain ngspice runs of a pixel with its sink and the
+bias cell, build/scratch/zout). The same runs gave the follower's output impedance with its
+sink as 8.2, 8.9 and 7.8 kohm, which the amp bench now uses (9 kohm) in place of 2 kohm.
+
+**9.7 Supply bench in one transient, and a reset that undid its tolerance.** The bench now
+reads row 0 eight times in one transient, each read transferring columns 0, 1 and 3. After a
+warm-up read, read 0 is the null case and read 1 the reference of every placement, and reads
+2 to 6 carry one edge each. The fifth placement is an edge in the middle of column 1's
+transfer, judged on column 3, whose top plates float from PHI1 until its own transfer. The
+reference is the second edge-free read, because a read after a 0 e- read differs by 18 uV.
+Before switching, both methods ran at the three corners on the schematic (runs chk5_sc,
+chk5_fh, chk_r5_3n_tt and chk5_fh_s2 of the supply work), and they agreed within 1.1 uV on
+every placement, and within 2.3 uV on column 3 of fast_hot mismatch sample 2. The new
+placement is the largest with mismatch, 0.150 mV at fast_hot sample 1. The old deck set
+reltol 1e-5 in its control section, but each `reset` restored the header's 1e-4, so every
+earlier run used 1e-4. The one-transient deck has no reset and keeps reltol 1e-4, which at tt
+moved no figure by more than 0.6 uV against 1e-5 for half the CPU time. The first cut used
+56-tick reads, which cost as much as the two transients of the old deck. The reads now take
+48 ticks, the old deck's period, with the charge landing during column 1's transfer and
+VDDA settling 21 ticks before the next PHI1 (run sup48_tt: null 0.0014 mV, worst 0.019 mV).
+
+**9.8 The drawn amplifier kicked its outputs unequally.** The first drawing's extraction
+coupled OUTN and OUTP to PHIR and PHIRB with 3.5 fF of difference, left the SP gate track
+facing PHIRB, kept Cf away from the Cs centroid and fed the OTA from one side. The cell is
+redrawn: Cs is four 5.71 um half units and Cf two, so that Cf_p and Cf_n sit common-centroid
+about the Cs centroid in a 2 by 20 array with a dummy ring (88 units, Cs/Cf exactly 2), every
+twin track crosses at the axis, PHIR and PHIRB leave the bundle as a pair on metal 5 at
+1.6 um either side of the axis, a grounded shield lies between the clock bundle and the gate
+tracks, the supplies enter the OTA and CMFB from both ends on 2 um tracks (0.13 mA/um at
+530 uA), and the input pair is interleaved in two-finger blocks. The area is 33,856 um2 and
+the wiring 1,779 fF. The faults met while drawing are listed below.
+
+| Fault                                        | Cause and fix |
+|----------------------------------------------|---------------|
+| TAIL shorted to both fold nodes              | a fold riser's via pad touched an end dummy's TAIL riser; the fold risers run outside the input row |
+| M3 and M4 spacing errors                     | PHIR's stack pad beside PHIRB (0.3 um pad on M3), VDDA straps beside a CS1 riser (straps and the column-1 switch moved) |
+| 0.155 fF VSS difference on every crossing    | the net that jogs on M3 kept its shield neighbours up to the axis; shields stop 1.2 um short of it |
+| 0.05 fF SP/SN difference to PHIR and PHIRB   | the pair lay over the SP gate crossing on M4; it runs on M5 |
+| input pair 0.55 um off centroid, 0.49 fF SP/SN to VSS | A and B swapped on one side, and unequal gate-track lengths; both tracks run to the outermost block |
+| half unit 1.8 % under half                   | sized with the generator's edge term instead of the model's 40 aF/um |
+
+scripts/coupling.py reads the extraction and gives every twin pair's coupling to every
+aggressor, with a column line set against its dark twin. On the final drawing (extraction
+of the sc_amp sign-off run of this stage) the largest difference is 0.044 fF (SP and SN to
+VSS, the outermost input block being SP's), then 0.025 fF (TP[c] and TN[c] to VSS, at the
+crossing where one net runs on M3 and the other on M4) and 0.021 fF (AON and AOP to PHIR and
+PHIRB). The old drawing had 5.97 fF (OUTN and OUTP to VSS) and 3.5 fF to PHIR and PHIRB.
+FN and FP, which are not a twin pair of the table, differ by 0.92 fF to TAIL, because FN's
+outermost block faces an end dummy; tying the dummies to the fold nodes would add about
+30 fF to each fold node, so it was left.
+
