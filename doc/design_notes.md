@@ -660,7 +660,8 @@ electrode, each unit on its own dark line COLD[c] with its own sink into Cs_n[c]
 every Cs_n[c] sees one follower, one sink and one line in every phase. The units join
 through the electrode, whose a-Se capacitance and dark current the bench scales by four,
 and no wire load is added to the dark node. On the schematic amplifier (run settle_all) the
-worst PHI1 error fell to 0.0045 % and PHI2 stayed at 0.0014 %. In read B the held voltage
+worst PHI1 error fell to 0.0045 % and PHI2 stayed at 0.0014 %, and on the redrawn, extracted
+amplifier (run ext2) to 0.0060 % and 0.0040 %, both at slow_cold and 70 C. In read B the held voltage
 hardly moves, because the top plates float and follow the rising columns until CS closes,
 so that read is judged against the full-scale span.
 
