@@ -41,13 +41,14 @@ C {lab_pin.sym} 1700 90 0 0 {name=l17 lab=FP}
 C {lab_pin.sym} 1660 120 0 0 {name=l18 lab=VBN}
 C {lab_pin.sym} 1700 150 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 1700 120 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 380 0 0 {name=MCMN l=1u w=136u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 380 0 0 {name=MCMN l=0.5u w=68u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 350 0 0 {name=l21 lab=FN}
 C {lab_pin.sym} -20 380 0 0 {name=l22 lab=CMC}
 C {lab_pin.sym} 20 410 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 380 0 0 {name=l24 lab=VSS}
-T {CMC sink, wide so it saturates at the 0.38 V fold node of slow_cold} 40 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 380 0 0 {name=MCMP l=1u w=136u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {CMC sink, 136 squares so it saturates at the 0.38 V fold node of slow_cold} 40 420 0 0 0.2 0.2 {}
+T {0.5 um quarters its gate load on CMC, so CCP, CCN pass more of a common-mode step} 40 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 380 0 0 {name=MCMP l=0.5u w=68u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 350 0 0 {name=l25 lab=FP}
 C {lab_pin.sym} 400 380 0 0 {name=l26 lab=CMC}
 C {lab_pin.sym} 440 410 0 0 {name=l27 lab=VSS}

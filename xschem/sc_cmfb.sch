@@ -18,41 +18,43 @@ T {sense, 100 fF, top plate on CMC} 40 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 160 0 0 {name=CCN model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 420 130 0 0 {name=l3 lab=CMC}
 C {lab_pin.sym} 420 190 0 0 {name=l4 lab=OUTN}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 160 0 0 {name=MT l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 160 0 0 {name=MT l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 130 0 0 {name=l5 lab=VDDA}
 C {lab_pin.sym} 820 160 0 0 {name=l6 lab=VBCM}
 C {lab_pin.sym} 860 190 0 0 {name=l7 lab=CT}
 C {lab_pin.sym} 860 160 0 0 {name=l8 lab=VDDA}
-T {tail, half a VBCM unit} 880 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 160 0 0 {name=M1 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail, one VBCM unit} 880 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 160 0 0 {name=M1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 130 0 0 {name=l9 lab=CT}
 C {lab_pin.sym} 1240 160 0 0 {name=l10 lab=OUTP}
 C {lab_pin.sym} 1280 190 0 0 {name=l11 lab=DX}
 C {lab_pin.sym} 1280 160 0 0 {name=l12 lab=CT}
-T {long and narrow for low gm} 1300 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 420 0 0 {name=M2 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {long for low gm, set with the tail so the integral path} 1300 200 0 0 0.2 0.2 {}
+T {clears its overshoot tail within 80 ns of a column step} 1300 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 420 0 0 {name=M2 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 390 0 0 {name=l13 lab=CT}
 C {lab_pin.sym} -20 420 0 0 {name=l14 lab=OUTN}
 C {lab_pin.sym} 20 450 0 0 {name=l15 lab=DX}
 C {lab_pin.sym} 20 420 0 0 {name=l16 lab=CT}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 420 0 0 {name=M3 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 420 0 0 {name=M3 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 390 0 0 {name=l17 lab=CT}
 C {lab_pin.sym} 400 420 0 0 {name=l18 lab=VCM}
 C {lab_pin.sym} 440 450 0 0 {name=l19 lab=DY}
 C {lab_pin.sym} 440 420 0 0 {name=l20 lab=CT}
 T {reference side} 460 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 420 0 0 {name=M4 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 420 0 0 {name=M4 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 390 0 0 {name=l21 lab=CT}
 C {lab_pin.sym} 820 420 0 0 {name=l22 lab=VCM}
 C {lab_pin.sym} 860 450 0 0 {name=l23 lab=DY}
 C {lab_pin.sym} 860 420 0 0 {name=l24 lab=CT}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 420 0 0 {name=MLX l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 420 0 0 {name=MLX l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 390 0 0 {name=l25 lab=DX}
 C {lab_pin.sym} 1240 420 0 0 {name=l26 lab=DX}
 C {lab_pin.sym} 1280 450 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 1280 420 0 0 {name=l28 lab=VSS}
-T {mirror load} 1300 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 680 0 0 {name=MLY l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror load at the 0.5 um of the OTA CMC sinks, so DX stays within 25 mV} 1300 460 0 0 0.2 0.2 {}
+T {of CMC and the pair keeps the output common mode within 3 mV of VCM} 1300 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 680 0 0 {name=MLY l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 650 0 0 {name=l29 lab=DY}
 C {lab_pin.sym} -20 680 0 0 {name=l30 lab=DX}
 C {lab_pin.sym} 20 710 0 0 {name=l31 lab=VSS}
