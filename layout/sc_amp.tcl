@@ -513,7 +513,7 @@ set ota_size {
     gate_src       4.0    1.0   1
     nmos_bias      2.0    1.0   2
     nmos_casc     14.0    0.75  6
-    nmos_cm       17.0    1.0   8
+    nmos_cm       17.0    0.5   4
     gate_diode     0.5    2.0   1
 }
 foreach {device w l nf} $ota_size {set size($device) [list $w $l $nf]}
@@ -724,15 +724,15 @@ track VCM [expr {$y - 0.8}]
 track VBCM [expr {$y - 1.6}]
 track CT [expr {$y - 2.4}]
 track VDDA_cm [expr {$y - 4.2}] $supply_width
-set yc1 [expr {$y - 5.2 - 1.0 - 0.125 - 0.5}]
+set yc1 [expr {$y - 5.2 - 1.0 - 0.125 - 1.0}]
 
 foreach {name x gate mirror} {M2 -9.15 OUTN_cm 0  M3 -3.05 VCM 0  M4 3.05 VCM 1  M1 9.15 OUTP_cm 1} {
-    mos C$name pmos $x $yc1 1 4 1 $mirror
+    mos C$name pmos $x $yc1 2 4 1 $mirror
     set o [expr {$mirror ? -1 : 1}]
     to_track $gate $x $dev(C$name,yG)
     to_track CT [expr {$x + $o * 2.19}] $dev(C$name,yS)
 }
-well -12.3 [expr {$yc1 - 2.3}] 12.3 [expr {$yc1 + 1.2}]
+well -12.3 [expr {$yc1 - 2.8}] 12.3 [expr {$yc1 + 1.7}]
 foreach {name x} {CM3 -0.86 CM4 0.86} {
     ringtie $name $x
     vwire metal3 $x $dev($name,ringy) $dev($name,yS)
@@ -741,13 +741,13 @@ foreach {name x} {CM3 -0.86 CM4 0.86} {
 foreach {s mirror} {-1 0 1 1} {
     set name CMT[expr {$s < 0 ? "L" : "R"}]
     set x [expr {$s * 18.0}]
-    mos $name pmos $x $yc1 2 1 1 $mirror
-    set o [expr {$mirror ? -1 : 1}]
-    to_track CT [expr {$x - $o * 0.69}] $dev($name,yD)
-    to_track VDDA_cm [expr {$x + $o * 0.69}] $dev($name,yS)
-    to_track VBCM $x $dev($name,yG)
-    ringtie $name [expr {$x + $o * 0.69}]
-    vwire metal3 [expr {$x + $o * 0.69}] $dev($name,ringy) $dev($name,yS)
+    mos $name pmos $x $yc1 2 1 2 $mirror
+    to_track CT [pin $name D 0] $dev($name,yD)
+    to_track CT [pin $name D 1] $dev($name,yD)
+    to_track VDDA_cm [pin $name S 0] $dev($name,yS)
+    to_track VBCM [expr {$x - 0.69}] $dev($name,yG)
+    ringtie $name [pin $name S 0]
+    vwire metal3 [pin $name S 0] $dev($name,ringy) $dev($name,yS)
 }
 
 set y [expr {$yc1 - 3.2}]
@@ -759,19 +759,22 @@ foreach {name x} {CM2 -9.15 CM3 -3.05 CM4 3.05 CM1 9.15} {
     to_track $drain [expr {$x - $o * 2.19}] $dev($name,yD)
 }
 
-set yc2 [expr {$y - 0.8 - 1.3}]
+set yc2 [expr {$y - 0.8 - 1.8}]
 foreach {name x w l drain gate source mirror} {
-    MLX -9   1   2    DX DX    VSS_cm 0
+    MLX -9   2   0.5  DX DX    VSS_cm 0
     MR  -3   0.6 0.45 DY PHIR  CMC    0
     MPK  3   1   0.45 DY PHIRB DX     1
-    MLY  9   1   2    DY DX    VSS_cm 1
+    MLY  9   2   0.5  DY DX    VSS_cm 1
 } {
     mos C$name nmos $x $yc2 $w $l 1 $mirror
     set p [expr {$l + 0.38}]
     set o [expr {$mirror ? -1 : 1}]
     set gate_landing($name) [list $x $dev(C$name,yG)]
+    # the gate rises 0.6 um toward the axis, clear of the drain's riser
     if {$gate eq "DX"} {
-        to_track DX $x $dev(C$name,yG)
+        set xg [expr {$x + $o * 0.6}]
+        hwire metal3 $dev(C$name,yG) $x $xg
+        to_track DX $xg $dev(C$name,yG)
     }
     set drain_x [expr {$x - $o * $p / 2.0}]
     set source_x [expr {$x + $o * $p / 2.0}]
