@@ -703,6 +703,25 @@ stepping. A nodeset on CMC cut the PHIR states to 0.2 s but sent the transfer st
 ngspice's transient operating point with the outputs at 2.7 V, so no nodeset is used and a
 corner takes about 30 s.
 
+**9.4 Each sampling capacitor missed 0.1 % in PHI1.** The amp bench drove its columns
+through 2 kohm and judged the column-0 twin difference. It now drives every line through the
+follower's output impedance (item 9.6) and judges each of the eight capacitors' held voltage.
+On the schematic amplifier with the repaired OTA it gave 0.32 to 0.43 % at slow_cold and 0.13
+to 0.14 % at fast_hot, while every twin difference settled. The common mode of SP and SN
+dipped 33 mV when the four active columns stepped, overshot by 7.7 mV about 35 ns later and
+then decayed with about 17 ns. In PHIR the CMFB acts as a proportional path (CCP and CCN from
+the outputs to CMC) and an integral path (the error amplifier driving CMC through MR). The
+sense capacitors (200 fF) faced about four times their capacitance in the gates of the
+136/1 um CMC sinks, so the proportional path was weak and the integrator's tail set the
+settling. The error amplifier also held DX 0.18 to 0.28 V above CMC, so its two pairs ran at
+unequal drain voltages. Scratch runs that changed only the error amplifier's current moved
+the tail from one sign to the other, and 2 pF on VBP, VBPC or the cascode gate changed
+nothing. The CMC sinks are now 68/0.5 um (the same W/L, a quarter of the gate load), the
+error amplifier's tail one VBCM unit, its inputs 2/4 um and its mirror load 2/0.5 um, which
+keeps DX within 25 mV of CMC. On the schematic the worst held error is 0.0067 % (slow_cold,
+70 C), the output common mode sits within 2.2 mV of VCM, and the worst CM margin is 74 deg.
+A CMC sink of 102/0.75 um, which kept more DC gain, reached only 0.072 % and was dropped.
+
 **9.5 Noise terms.** The estimate counted the sampling kT/C of Cs twice (the switch noise that
 makes it is inside the PHI1 integral) and left out the dark-current shot noise. The pixel
 term is now 2kT (C_a + C_a^2/C_d), with the dark node's own capacitance C_d from a second AC
@@ -748,8 +767,8 @@ about the Cs centroid in a 2 by 20 array with a dummy ring (88 units, Cs/Cf exac
 twin track crosses at the axis, PHIR and PHIRB leave the bundle as a pair on metal 5 at
 1.6 um either side of the axis, a grounded shield lies between the clock bundle and the gate
 tracks, the supplies enter the OTA and CMFB from both ends on 2 um tracks (0.13 mA/um at
-530 uA), and the input pair is interleaved in two-finger blocks. The area is 33,856 um2 and
-the wiring 1,779 fF. The faults met while drawing are listed below.
+530 uA), and the input pair is interleaved in two-finger blocks. With the CMFB of item 9.4
+the area is 34,055 um2 and the wiring 1,742 fF (sc_amp sign-off run of commit 8b23fae). The faults met while drawing are listed below.
 
 | Fault                                        | Cause and fix |
 |----------------------------------------------|---------------|
@@ -765,8 +784,16 @@ aggressor, with a column line set against its dark twin. On the final drawing (e
 of the sc_amp sign-off run of this stage) the largest difference is 0.044 fF (SP and SN to
 VSS, the outermost input block being SP's), then 0.025 fF (TP[c] and TN[c] to VSS, at the
 crossing where one net runs on M3 and the other on M4) and 0.021 fF (AON and AOP to PHIR and
-PHIRB). The old drawing had 5.97 fF (OUTN and OUTP to VSS) and 3.5 fF to PHIR and PHIRB.
+PHIRB). After the CMFB of item 9.4 was drawn, OUTN and OUTP differ by 0.037 fF to VBCM, and
+the other figures stay as given. The old drawing had 5.97 fF (OUTN and OUTP to VSS) and
+3.5 fF to PHIR and PHIRB.
 FN and FP, which are not a twin pair of the table, differ by 0.92 fF to TAIL, because FN's
 outermost block faces an end dummy; tying the dummies to the fold nodes would add about
 30 fF to each fold node, so it was left.
 
+**9.9 The CMFB's half-size dummy is not drawn.** The smaller CMC load lets MR's channel charge
+move CMC more when PHIR opens, and the output common mode then steps 8.3 to 13.7 mV (6.9 to
+11.2 mV before). A 0.3/0.45 um dummy on CMC, gated by PHIRB, cut the step to 3.0 to 4.1 mV on
+the schematic. Drawn with the script's device helper, the 0.3 um device broke the M1 area
+and the M1, M2 and M3 spacing rules, so the dummy was left out of both the schematic and the
+drawing. The step is common mode and no row moved. It is listed in signoff/pending.
