@@ -7,7 +7,7 @@
 * one placement each: during the row reset, 5 ns before PHI2 ends, mid-PHI2, just after
 * PHIR opens (these four judged on column 0), and mid-PHI2 of column 1's transfer, judged on
 * column 3, whose top plates float from PHI1 until its own transfer. VDDA falls back 3 ticks
-* after a column-0 sample and settles for 21 ticks before the next PHI1, and the run ends
+* after a column-0 sample and settles for 23 ticks before the next PHI1, and the run ends
 * at the last judged sample. Read 0 against the reference, on both columns, is the null
 * case. Several edges in one read would superpose and could cancel, so each read has one.
 
@@ -15,7 +15,7 @@
 .include include/controls.spice
 
 .param tick    = 15.625n
-.param period  = 48
+.param period  = 50
 .param lead    = 16
 .param tp      = {period*tick}
 .param t0      = {lead*tick}

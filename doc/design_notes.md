@@ -756,8 +756,10 @@ reltol 1e-5 in its control section, but each `reset` restored the header's 1e-4,
 earlier run used 1e-4. The one-transient deck has no reset and keeps reltol 1e-4, which at tt
 moved no figure by more than 0.6 uV against 1e-5 for half the CPU time. The first cut used
 56-tick reads, which cost as much as the two transients of the old deck. The reads now take
-48 ticks, the old deck's period, with the charge landing during column 1's transfer and
-VDDA settling 21 ticks before the next PHI1 (run sup48_tt: null 0.0014 mV, worst 0.019 mV).
+50 ticks, with the charge landing during column 1's transfer and VDDA settling 23 ticks
+before the next PHI1. At 48 ticks PHIR's last rise fell on the period's end and ngspice
+warned of a PWL that went back in time; that run (sup48_tt, schematic, tt) gave a null of
+0.0014 mV and placements within 1.2 uV of the two-run figures of the same corner.
 
 **9.8 The drawn amplifier kicked its outputs unequally.** The first drawing's extraction
 coupled OUTN and OUTP to PHIR and PHIRB with 3.5 fF of difference, left the SP gate track
