@@ -799,3 +799,10 @@ move CMC more when PHIR opens, and the output common mode then steps 8.3 to 13.7
 the schematic. Drawn with the script's device helper, the 0.3 um device broke the M1 area
 and the M1, M2 and M3 spacing rules, so the dummy was left out of both the schematic and the
 drawing. The step is common mode and no row moved. It is listed in signoff/pending.
+
+**9.10 Output at 0 e- with mismatch.** The gain bench's dark read over 30 mismatch samples at
+tt (`make mismatch`, runs/mismatch.toml, extracted sc_amp of commit 8b23fae) gave -0.30 mV
+mean and 3.49 mV sigma, from -6.16 to +6.23 mV, and a conversion gain of 8.635 +- 0.029
+uV/e-. On the first drawing the same run gave -14.0 +- 2.5 mV. The systematic part is now
+inside the spread. The spread grew by 1 mV, which was not traced to a device; the shorter
+CMC sinks (0.5 um) and the half-unit capacitors are the changes that bear on it.
