@@ -43,78 +43,81 @@ counts pixels: four rows of four active pixels and one dark pixel.
 
 ## 2. Results
 
-The channel's figures below come from run ci8, a whole `bash .ci/run` in a clean clone with
-an empty HOME on 2026-12-23 (commit 22f8c2f, kreadcolumn design notes, section 7). Every
-circuit row simulates the extracted sc_amp (C-only extraction of layout/sc_amp.tcl) with the
-other cells netlisted by xschem or hand-written SPICE. The model row compares the model
-with a transistor gain run on the same netlist, the sequencer bench runs the RTL in
-Icarus, and the flow rows judge the routed gate netlist. Run ci8 exited 0, and both configurations
-gave SIGNOFF PASS (kreadcolumn and sc_amp). Supply figures are the worst of 12 mismatch
-samples at each corner. The datasheet (doc/datasheet.md, from `make datasheet`) gives every
-figure with its source.
+The figures below come from `signoff sim` runs of the project's benches on commit 8b23fae,
+with sc_amp simulated as the C-only extraction of layout/sc_amp.tcl and the other cells
+netlisted by xschem or hand-written SPICE (runs ext2, ext3 and val1 of the kreadcolumn
+design notes, section 9). The drawn amplifier's own figures come from its sign-off run on
+the same commit (SIGNOFF PASS). A whole `bash .ci/run` of this stage was started but not
+finished within the session (design notes, item 9.11), so the model, power, sequencer and
+flow rows below are those of run ci9 on the earlier circuit and say so. The datasheet
+(doc/datasheet.md, from `make datasheet`) still gives the figures of run ci8.
 
 ### 2.1 Channel
 
-| Row (limit)                          | tt      | slow_cold | fast_hot | State |
-|--------------------------------------|---------|-----------|----------|-------|
-| conversion gain (6 to 12 uV/e-)      | 8.50    | 7.86      | 9.19     | met |
-| INL (1 % FS)                         | 0.026   | 0.009     | 0.064    | met |
-| supply step (1 mV, stretch 0.3 mV)   | 0.177   | 0.154     | 0.258    | met, stretch met |
-| read noise at 70 C (220 e- rms)      | 189     | 196       | 182      | met, estimate |
-| PHI1 settling at 0 / 70 C (0.1 %)    | 0.017 / 0.014 | 0.005 / 0.024 | 0.021 / 0.025 | met |
-| PHI2 settling at 0 / 70 C (0.1 %)    | 0.0014 / 0.0014 | 0.0030 / 0.0042 | 0.0013 / 0.0011 | met |
-| DM phase margin (60 deg)             | 82.2    | 82.9      | 81.4     | met |
-| CM phase margin (45 deg)             | 82.6    | 82.4      | 82.7     | met |
-| bias start-up (2 us)                 | 0.47    | 0.62      | 0.36     | met |
-| frame, pixels read (16)              | 16      | 16        | 16       | met |
-| power at tt, one row of READ (3 mW)  | 1.91    |           |          | met |
-| model against transistors (2 %)      | 1.11    | 1.00      | 1.25     | met, model |
-| sequencer bench (RTL)                | 0 failures, 0 unknowns | | | met |
-| routed sequencer, setup / hold slack (0 ns) | 6.20 / 0.0996 | | | met, worse of slow and fast corners |
-| routed sequencer, violations (0)     | 0       |           |          | met |
-
-The model (model/, `make model`) takes its parameters from block runs that its bench makes
-at each corner on the extracted sc_amp. Its conversion gain reads 1.0 to 1.25 % above the
-transistors'. In run ci8 it gave 174, 172 and 179 e- rms of noise at the corners' own
-temperatures and a dynamic range of 50.5 to 50.9 dB over 60,000 e-. Under 20 mV peak
-sinusoidal ripple on VDDA from 1 kHz to 10 MHz its worst pixel error is 0.40 mV
-(fast_hot, 3.16 MHz), from `make sweep-ripple` on the model parameters of run ci8
-(doc/sweep_ripple.md).
+| Row (limit)                          | tt      | slow_cold | fast_hot | Source |
+|--------------------------------------|---------|-----------|----------|--------|
+| conversion gain (6 to 12 uV/e-)      | 8.64    | 7.98      | 9.35     | extracted, ext3 |
+| INL (1 % FS)                         | 0.030   | 0.012     | 0.070    | extracted, ci11 (stopped) |
+| read noise at 70 C (220 e- rms)      | 149.8   | 155.2     | 144.6    | extracted, ext3, estimate |
+| PHI1 settling at 0 / 70 C (0.1 %)    | 0.0004 / 0.0004 | 0.00005 / 0.0004 | 0.0003 / 0.0004 | extracted, ext3 |
+| PHI2 settling at 0 / 70 C (0.1 %)    | 0.0004 / 0.0008 | 0.0038 / 0.0055 | 0.0002 / 0.0002 | extracted, ext3 |
+| DM phase margin, worst state (60 deg) | 73.4   | 74.9      | 71.4     | extracted, ext3 |
+| CM phase margin, worst state (45 deg) | 72.7   | 73.3      | 71.9     | extracted, ext3 |
+| bias start-up (2 us)                 | 0.32    | 0.44      | 0.22     | extracted, ext3 |
+| frame, pixels read (16)              | 16      | 16        | 16       | extracted, val1 |
+| output at 0 e-, 30 mismatch samples  | -0.30 mV mean, 3.49 mV sigma | | | extracted, make mismatch |
+| power at tt, one row of READ (3 mW)  | 2.06    |           |          | schematic, OTA work (2.02 before it); the run on this commit timed out under load |
+| model against transistors (2 %)      | 1.11    | 1.00      | 1.25     | model, run ci9, earlier circuit |
+| sequencer bench (RTL)                | 0 failures, 0 unknowns | | | RTL, run ci9 |
+| routed sequencer, setup / hold slack (0 ns) | 6.20 / 0.0996 | | | routed netlist, run ci9 |
 
 The read noise is an estimate from .noise of the PHI1 and PHI2 configurations plus the
-analytic kT/C terms, the PHIR term with the summing node's capacitance from the bench's own
-AC run. Start-up is timed from VDDA passing 90 % with the bias core held at zero current
-until then, so only the start-up circuit can start it. The frame bench co-simulates the
-synthesised sequencer in Icarus, and the power bench runs it as the kit's transistor-level
-cells.
+analytic terms, each counted once: the pixel resets with the dark node's own capacitance,
+the dark-current shot noise of both pixels over the frame's longest integration (3.6 us,
+5.3 e-) and the PHIR kT/C with the summing node's capacitance. The sampling kT/C of Cs is
+inside the PHI1 integral. Settling is the worst of one column and all four columns
+stepping full scale, after a zero row and the reverse, on every twin pair. Stability is the
+worst of the transfer, sampling and reset states. Start-up is timed from VDDA passing 90 %
+with the bias core held at zero current until then.
 
 ### 2.2 Drawn amplifier
 
-The drawn sc_amp passed DRC, LVS and its own row in run ci8 (signoff/sc_amp.toml, SIGNOFF
-PASS), all on the extracted layout. Its area is 25,586 um2 and the C-only extraction holds
-1,355 fF of wiring (design notes, section 6).
+The redrawn sc_amp passed DRC, LVS and its own row in its sign-off run on commit 8b23fae
+(signoff/sc_amp.toml, SIGNOFF PASS, extracted). Its area is 34,055 um2, and the C-only
+extraction holds 1,742 fF of wiring. Every twin pair's coupling to every aggressor differs
+by at most 0.044 fF between the twins (scripts/coupling.py, design notes, item 9.8).
 
 | Row (limit)                          | tt      | slow_cold | fast_hot |
 |--------------------------------------|---------|-----------|----------|
-| amp_settle at 0 / 70 C (0.1 %)       | 0.039 / 0.044 | 0.073 / 0.072 | 0.003 / 0.011 |
+| amp_settle at 0 / 70 C (0.1 %)       | 0.0007 / 0.0006 | 0.0052 / 0.0096 | 0.0004 / 0 |
+
+amp_settle is the worse of the PHI1 sample on each of the eight capacitors and the PHI2
+transfer, with the four active lines stepping full scale through 9 kohm each. A figure of
+0 means that the held value did not move by one printed digit (10 uV) between 80 ns and the
+end of the phase.
 
 ![sc_amp layout](doc/img/sc_amp_layout.png)
 
 ### 2.3 Supply step by placement
 
-Each judged read gets one 20 mV VDDA edge at one placement. The table below gives the
-differential output change of each placement over the 12 mismatch samples of each corner
-in run ci8, in mV, as mean and sigma. The mean is the systematic part and the
-sigma the part that mismatch makes. On the extracted amplifier the edge during the row
-reset keeps a systematic part of -0.11 to -0.18 mV, which the schematic did not show in
-run ci3.
+Each judged read gets one 20 mV VDDA edge at one placement, in one transient with edge-free
+reads as the reference. The table below gives the differential output change of each
+placement over the 12 mismatch samples at tt in the stopped run ci11 (extracted, commit
+f9e655e), in mV, as mean and sigma, and the one slow_cold sample that finished. The
+systematic part of the row-reset placement, -0.14 mV on the first drawing, is gone.
 
-| Placement               | tt             | slow_cold      | fast_hot       |
-|-------------------------|----------------|----------------|----------------|
-| during the row reset    | -0.142 / 0.033 | -0.113 / 0.027 | -0.181 / 0.050 |
-| 5 ns before PHI2 ends   | 0.049 / 0.010  | 0.016 / 0.012  | 0.100 / 0.015  |
-| mid-PHI2                | 0.050 / 0.036  | 0.046 / 0.033  | 0.060 / 0.041  |
-| just after PHIR opens   | 0.049 / 0.035  | 0.042 / 0.031  | 0.062 / 0.039  |
+| Placement                          | tt, 12 samples  | slow_cold, sample 1 |
+|------------------------------------|-----------------|---------------------|
+| during the row reset               | 0.001 / 0.030   | 0.036               |
+| 5 ns before PHI2 ends              | 0.003 / 0.014   | 0.012               |
+| mid-PHI2                           | -0.003 / 0.035  | 0.042               |
+| just after PHIR opens              | 0.000 / 0.035   | 0.044               |
+| column 1's transfer, on column 3   | 0.011 / 0.054   | 0.137               |
+
+The worst at tt is 0.148 mV (sample 1, column 1's transfer), within the 0.3 mV stretch row.
+Slow_cold mismatch sample 2 found no operating point in the same run and fell back to
+ngspice's transient one, which the bench rejects, so the supply row is not shown met at
+slow_cold (design notes, item 9.11).
 
 ## 3. Use
 

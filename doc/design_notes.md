@@ -806,3 +806,27 @@ mean and 3.49 mV sigma, from -6.16 to +6.23 mV, and a conversion gain of 8.635 +
 uV/e-. On the first drawing the same run gave -14.0 +- 2.5 mV. The systematic part is now
 inside the spread. The spread grew by 1 mV, which was not traced to a device; the shorter
 CMC sinks (0.5 um) and the half-unit capacitors are the changes that bear on it.
+
+**9.11 Run time of the stage, and an operating point that the supply bench cannot find.**
+A whole `bash .ci/run` of commit f9e655e in a clean clone with an empty HOME (run ci11) was
+stopped after 40 minutes, when it had finished the gain and INL benches and 25 of the 36
+supply samples. A supply sample took 330 to 400 s at tt and 710 s at slow_cold with four
+decks on the 8-core machine, so the supply bench alone comes to about 300 CPU-min and the
+whole run to well over the 180 CPU-min that a 2-core machine needs to finish inside CI's
+120 minutes. The deck's cost was measured against its parts at tt (runs zold and znew):
+the two-transient deck of the last stage takes about 250 s on the new circuit and the
+one-transient deck of item 9.7 about 390 s, with 15,787 time points against 5,503 a
+transient, because every read transfers three columns. The new circuit itself costs about
+11 % more than the signed-off one (gain bench on the schematic, 88 s against 79 s under
+the same load). Scratch runs of tt sample 1 traded tolerance for time: reltol 3e-4 moved no
+placement by more than 1.2 uV, reltol 1e-3 by up to 12 uV, and trapezoidal integration at
+3e-4 cut the time by about a third but moved fast_hot placements by up to 17 uV and put
+slow_cold sample 1's null read at 0.046 mV, over its 0.03 mV bound, so none was kept.
+In the same run, slow_cold mismatch sample 2 found no operating point (dynamic and true gmin
+stepping and source stepping failed, with singular-matrix warnings on the reference
+ladder's upper taps) and fell back to ngspice's transient one, which the bench rejects. A
+nodeset on all 46 ladder taps at their divider ratios, nodesets on the bias core and CMC,
+more gmin and source steps, a 1e12 ohm shunt, a larger gmin, KLU and looser pivoting were
+each tried on that sample's deck, and each still fell back. Both items are open: the
+supply bench needs reads that transfer only the columns a placement needs, and the
+operating point of that sample needs its cause found.
