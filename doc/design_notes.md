@@ -809,8 +809,8 @@ CMC sinks (0.5 um) and the half-unit capacitors are the changes that bear on it.
 
 **9.11 Run time of the stage, and an operating point that the supply bench cannot find.**
 A whole `bash .ci/run` of commit f9e655e in a clean clone with an empty HOME (run ci11) was
-stopped after 40 minutes, when it had finished the gain and INL benches and 25 of the 36
-supply samples. A supply sample took 330 to 400 s at tt and 710 s at slow_cold with four
+stopped after 40 minutes, when it had finished the gain and INL benches and 13 of the 36
+supply samples (tt's twelve and slow_cold sample 1), with 16 more started. A supply sample took 330 to 400 s at tt and 710 s at slow_cold with four
 decks on the 8-core machine, so the supply bench alone comes to about 300 CPU-min and the
 whole run to well over the 180 CPU-min that a 2-core machine needs to finish inside CI's
 120 minutes. The deck's cost was measured against its parts at tt (runs zold and znew):
