@@ -297,8 +297,10 @@ doc/design_notes.md, section 9.
    * - DR-35
      - The additions would take CI past 200 CPU-min.
      - serious
-     - One-transient supply bench; time of each bench recorded.
-     - .ci/run time report; design notes, section 9.
+     - One-transient supply bench; time of each bench recorded. Not met yet: on the new
+       circuit the supply bench alone takes about 300 CPU-min (design notes, item 9.11),
+       and the item stays in signoff/pending.
+     - .ci/run time report; design notes, item 9.11.
    * - DR-36
      - A plain wire joining the dark units dilutes their coupling ratios.
      - minor
