@@ -827,6 +827,11 @@ stepping and source stepping failed, with singular-matrix warnings on the refere
 ladder's upper taps) and fell back to ngspice's transient one, which the bench rejects. A
 nodeset on all 46 ladder taps at their divider ratios, nodesets on the bias core and CMC,
 more gmin and source steps, a 1e12 ohm shunt, a larger gmin, KLU and looser pivoting were
-each tried on that sample's deck, and each still fell back. Both items are open: the
+each tried on that sample's deck, and each still fell back. A nodeset of all 502 node
+voltages at the transient operating point's values converged at once, and nodesets of one
+group alone (bias, amplifier, pixel array, drivers or the channel's top nodes) did not, so
+the DC solution exists and Newton's path to it is the problem. Each rppd unit has an
+internal thermal node (dt), and the kit's HBT models are known to stall when cold; whether
+the ladder's thermal nodes are the cause was not tested. Both items are open: the
 supply bench needs reads that transfer only the columns a placement needs, and the
 operating point of that sample needs its cause found.
