@@ -831,7 +831,7 @@ each tried on that sample's deck, and each still fell back. A nodeset of all 502
 voltages at the transient operating point's values converged at once, and nodesets of one
 group alone (bias, amplifier, pixel array, drivers or the channel's top nodes) did not, so
 the DC solution exists and Newton's path to it is the problem. Each rppd unit has an
-internal thermal node (dt), and the kit's HBT models are known to stall when cold; whether
-the ladder's thermal nodes are the cause was not tested. Both items are open: the
+internal thermal node (dt); a nodeset of its 53 thermal nodes at 0 did not help either.
+Both items are open: the
 supply bench needs reads that transfer only the columns a placement needs, and the
 operating point of that sample needs its cause found.
