@@ -95,9 +95,8 @@ def main():
     for name, deck, names in decks:
         logs[name], figures[name] = runs.run_deck(name, deck, folder, header, netlist, names)
 
-    # placements 4 and 6 are the null reads of columns 0 and 3
     steps = runs.read_steps(logs["supply"])
-    for null in (4, 6):
+    for null in runs.measure.SUPPLY_NULLS:
         if abs(steps[null][0]) >= NULL_LIMIT_V:
             raise runs.BlockRunError(f"supply null read {null}: {steps[null][0] * 1e3:.4f} mV, "
                                      f"at least {NULL_LIMIT_V * 1e3} mV")

@@ -1,4 +1,4 @@
-* sc_amp, extracted by Magic
+* Hand-written excerpt in the form of Magic's extraction of sc_amp, for the coupling tests
 .subckt sc_amp COL0 COL1 COL2 COL3 COLD0 COLD1 COLD2 COLD3 OUTP OUTN AOP AON CMC CMI CS0 CS1 CS2 CS3
 + CSB0 CSB1 CSB2 CSB3 PHIR PHIRB PHI1 PHI1B PHI2 PHI2B VCM VBP VBPC VBN VBNC VBCM VDDA VSS
 X0 tp0 COL0 cap_cmim l=5.66u w=5.66u

@@ -45,7 +45,7 @@ counts pixels: four rows of four active pixels and one dark pixel.
 
 The figures below come from `signoff sim` runs of the project's benches on commit 8b23fae,
 with sc_amp simulated as the C-only extraction of layout/sc_amp.tcl and the other cells
-netlisted by xschem or hand-written SPICE (runs ext2, ext3 and val1 of the kreadcolumn
+netlisted by xschem or hand-written SPICE (runs ext3 and val1 and the stopped run ci11 of the kreadcolumn
 design notes, section 9). The drawn amplifier's own figures come from its sign-off run on
 the same commit (SIGNOFF PASS). A whole `bash .ci/run` of this stage was started but not
 finished within the session (design notes, item 9.11), so the model, power, sequencer and
