@@ -28,7 +28,7 @@ xcharge E0 0 ase_pulse electrons={charge} ton={tinject} tw=60n
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 1n $&tstop
+tran 1n $&tstop 0 3n
 let vdiff = v(outp) - v(outn)
 meas tran out_dark    find vdiff at=$&tdark
 meas tran out_charged find vdiff at=$&tcharged

@@ -34,7 +34,7 @@ xcharge6 E0 0 ase_pulse electrons=60000 ton={7*tp + tgap} tw=60n
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 1n $&tstop
+tran 1n $&tstop 0 3n
 let vdiff = v(outp) - v(outn)
 meas tran out0 find vdiff at=$&t0
 meas tran out1 find vdiff at=$&t1

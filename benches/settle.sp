@@ -101,7 +101,7 @@ foreach columns 0 1
   + v(xbench.xchannel.cold0) v(xbench.xchannel.cold1) v(xbench.xchannel.cold2) v(xbench.xchannel.cold3)
   + v(xbench.xchannel.xamp.tp0) v(xbench.xchannel.xamp.tp1) v(xbench.xchannel.xamp.tp2) v(xbench.xchannel.xamp.tp3)
   + v(xbench.xchannel.xamp.tn0) v(xbench.xchannel.xamp.tn1) v(xbench.xchannel.xamp.tn2) v(xbench.xchannel.xamp.tn3)
-  tran 1n $&tstop
+  tran 1n $&tstop 0 3n
   let vdiff = v(outp) - v(outn)
 
   * PHI1 on each twin pair, both reads. A failed meas would keep its old value, so each

@@ -18,6 +18,19 @@
 .include ../spice/pixel_array.spice
 .include ../spice/sc_amp.spice
 
+* Starting guesses for the operating point at the final VDDA, at the reset state's levels:
+* pixel nodes at VRST (0.7 VDDA), columns one follower V_GS below, outputs and CMC near VCM.
+* With the start-up device removed (the planted fault), Newton found no operating point at
+* slow_cold without them, so the row had no value (design notes, item 10.2). A nodeset only
+* starts the iteration: the solution is the circuit's own, and no element is added.
+.nodeset v(e0)={0.7*vdd} v(e1)={0.7*vdd} v(e2)={0.7*vdd} v(e3)={0.7*vdd} v(e4)={0.7*vdd}
++ v(e5)={0.7*vdd} v(e6)={0.7*vdd} v(e7)={0.7*vdd} v(e8)={0.7*vdd} v(e9)={0.7*vdd}
++ v(e10)={0.7*vdd} v(e11)={0.7*vdd} v(e12)={0.7*vdd} v(e13)={0.7*vdd} v(e14)={0.7*vdd}
++ v(e15)={0.7*vdd} v(ed0)={0.7*vdd} v(ed1)={0.7*vdd} v(ed2)={0.7*vdd} v(ed3)={0.7*vdd}
++ v(col0)={0.7*vdd-1} v(col1)={0.7*vdd-1} v(col2)={0.7*vdd-1} v(col3)={0.7*vdd-1}
++ v(cold0)={0.7*vdd-1} v(cold1)={0.7*vdd-1} v(cold2)={0.7*vdd-1} v(cold3)={0.7*vdd-1}
++ v(outp)={0.36*vdd} v(outn)={0.36*vdd} v(cmc)={0.36*vdd}
+
 * tstart is repeated in the control block, where every vector that outlives one
 * analysis is made before the first, so that it belongs to no analysis' plot.
 .param tramp     = 1u

@@ -1,79 +1,75 @@
 * kreadcolumn supply step, one 20 mV VDDA edge between the two samples of a pixel
 * ------------------------------------------------------------------------------------------
-* Row 0 is read eight times in one transient with 30,000 e- on pixel 0,0 at every read, and
-* each read transfers columns 0, 1 and 3. The first read warms the channel up, so that every
-* later read follows one of the same charge. Reads 0 and 1 have no edge, and read 1 is the
-* reference of every placement. Reads 2 to 6 each get exactly one 20 mV rise of VDDA, at
-* one placement each: during the row reset, 5 ns before PHI2 ends, mid-PHI2, just after
-* PHIR opens (these four judged on column 0), and mid-PHI2 of column 1's transfer, judged on
-* column 3, whose top plates float from PHI1 until its own transfer. VDDA falls back 3 ticks
-* after a column-0 sample and settles for 23 ticks before the next PHI1, and the run ends
-* at the last judged sample. Read 0 against the reference, on both columns, is the null
-* case. Several edges in one read would superpose and could cancel, so each read has one.
+* Row 0 is read seven times in one transient with 30,000 e- on pixel 0,0 at every read, and
+* each read transfers column 0 and then column 3. The first read warms the channel up, so
+* that every later read follows one of the same charge. Reads 1 and 2 have no edge, and read
+* 2 is the reference of every placement. Reads 3 to 6 each get exactly one 20 mV rise of
+* VDDA: during the row reset, 5 ns before column 0's PHI2 ends, mid-PHI2 of column 0, and
+* just after PHIR opens, each judged on column 0. The mid-PHI2 edge of read 5 is judged on
+* column 3 too (placement 5): it comes during another column's transfer, while column 3's
+* top plates float between its two samples. VDDA falls back 2 ticks after column 3's sample
+* and settles for 25 ticks before the next PHI1. Read 1 against the reference, on both
+* columns, is the null case. Several edges in one read would superpose and could cancel, so
+* each read has one.
+* The supplies rise from zero in the lead-in, so the operating point is the unpowered one.
+* At full supply, slow_cold mismatch sample 2 found no operating point from any start that
+* ngspice tries (design notes, item 10.1); a power-up needs none, and the bias starts within
+* 0.45 us of its ramp (start-up bench), long before read 0.
 
 .include include/bench_channel.spice
 .include include/controls.spice
 
 .param tick    = 15.625n
-.param period  = 50
-.param lead    = 16
+.param period  = 62
+.param lead    = 144
 .param tp      = {period*tick}
 .param t0      = {lead*tick}
 .param tedge   = 2n
 .param step    = 0.02
+.param tramp   = 0.5u
 .param sample0 = {25*tick}
-.param sample3 = {47*tick}
-.param back0   = {28*tick}
-.param inject  = {30*tick}
+.param sample3 = {36*tick}
+.param back    = {38*tick}
+.param inject  = {41*tick}
 
 * ---- placements ---------------------------------------------------------------------------
 .param place1 = {t0 + 3*tp + 12.5*tick}
 .param place2 = {t0 + 4*tp + sample0 - 5n}
 .param place3 = {t0 + 5*tp + 22*tick}
 .param place4 = {t0 + 6*tp + 18.5*tick}
-.param place5 = {t0 + 7*tp + 33*tick}
 
 * ---- supplies -----------------------------------------------------------------------------
-vsource VSOURCE 0 pwl(0 {vdd}
-+ {place1} {vdd} {place1+tedge} {vdd+step} {t0+3*tp+back0} {vdd+step} {t0+3*tp+back0+tedge} {vdd}
-+ {place2} {vdd} {place2+tedge} {vdd+step} {t0+4*tp+back0} {vdd+step} {t0+4*tp+back0+tedge} {vdd}
-+ {place3} {vdd} {place3+tedge} {vdd+step} {t0+5*tp+back0} {vdd+step} {t0+5*tp+back0+tedge} {vdd}
-+ {place4} {vdd} {place4+tedge} {vdd+step} {t0+6*tp+back0} {vdd+step} {t0+6*tp+back0+tedge} {vdd}
-+ {place5} {vdd} {place5+tedge} {vdd+step})
+vsource VSOURCE 0 pwl(0 0 {tramp} {vdd}
++ {place1} {vdd} {place1+tedge} {vdd+step} {t0+3*tp+back} {vdd+step} {t0+3*tp+back+tedge} {vdd}
++ {place2} {vdd} {place2+tedge} {vdd+step} {t0+4*tp+back} {vdd+step} {t0+4*tp+back+tedge} {vdd}
++ {place3} {vdd} {place3+tedge} {vdd+step} {t0+5*tp+back} {vdd+step} {t0+5*tp+back+tedge} {vdd}
++ {place4} {vdd} {place4+tedge} {vdd+step})
 rsource VSOURCE VDDA 1
-vddd VDDD 0 {vddd}
-
-* The reference ladder's taps start at their divider ratios of VDDA (18, 34 and 35 units of
-* 50). Fast_hot mismatch sample 8 found no operating point from all-zero nodes (gmin and
-* source stepping both failed, design notes item 6.9); the ladder is linear and has one
-* solution, so this guess cannot choose a different state of the bias core.
-.nodeset v(xbench.xchannel.vcm)={18/50*vdd} v(xbench.xchannel.vab)={34/50*vdd}
-+ v(xbench.xchannel.vrst)={35/50*vdd}
+vddd VDDD 0 pwl(0 0 {0.4*tramp} {vddd})
 
 xcontrols lv_rst0 lv_rst1 lv_rst2 lv_rst3 lv_sel0 lv_sel1 lv_sel2 lv_sel3
-+ lv_cs0 lv_cs1 lv_cs2 lv_cs3 lv_phi1 lv_phi2 lv_phir VDDD 0 split_read_controls
++ lv_cs0 lv_cs1 lv_cs2 lv_cs3 lv_phi1 lv_phi2 lv_phir VDDD 0 pair_read_controls
 + period={period} lead={lead}
 xbench E0 E4 OUTP OUTN lv_rst0 lv_rst1 lv_rst2 lv_rst3 lv_sel0 lv_sel1 lv_sel2 lv_sel3
 + lv_cs0 lv_cs1 lv_cs2 lv_cs3 lv_phi1 lv_phi2 lv_phir VDDA VDDD 0 bench_channel
 
 * ---- charge -------------------------------------------------------------------------------
-* Each charge lands on pixel 0,0 after column 0's transfer of the read before, while column 1
-* transfers, and the first one during the lead-in, after its reset.
-xcharge0 E0 0 ase_pulse electrons=30000 ton={4*tick} tw=60n
+* Each charge lands on pixel 0,0 after column 3's sample of the read before, and the first
+* one in the lead-in, after its reset.
+xcharge0 E0 0 ase_pulse electrons=30000 ton={t0 - 12*tick} tw=60n
 xcharge1 E0 0 ase_pulse electrons=30000 ton={t0 + 0*tp + inject} tw=60n
 xcharge2 E0 0 ase_pulse electrons=30000 ton={t0 + 1*tp + inject} tw=60n
 xcharge3 E0 0 ase_pulse electrons=30000 ton={t0 + 2*tp + inject} tw=60n
 xcharge4 E0 0 ase_pulse electrons=30000 ton={t0 + 3*tp + inject} tw=60n
 xcharge5 E0 0 ase_pulse electrons=30000 ton={t0 + 4*tp + inject} tw=60n
 xcharge6 E0 0 ase_pulse electrons=30000 ton={t0 + 5*tp + inject} tw=60n
-xcharge7 E0 0 ase_pulse electrons=30000 ton={t0 + 6*tp + inject} tw=60n
 
 * ---- samples ------------------------------------------------------------------------------
-.csparam tstop={t0 + 7*tp + sample3 + tick}
+.csparam tstop={t0 + 6*tp + sample0 + tick}
 .csparam null0={t0 + 1*tp + sample0} null3={t0 + 1*tp + sample3}
 .csparam ref0={t0 + 2*tp + sample0} ref3={t0 + 2*tp + sample3}
 .csparam at1={t0 + 3*tp + sample0} at2={t0 + 4*tp + sample0} at3={t0 + 5*tp + sample0}
-.csparam at4={t0 + 6*tp + sample0} at5={t0 + 7*tp + sample3}
+.csparam at4={t0 + 6*tp + sample0} at5={t0 + 5*tp + sample3}
 
 .control
 set num_threads=1

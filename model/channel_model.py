@@ -108,7 +108,7 @@ def step_coupling(steps, step_v):
 
     steps maps each placement's number to (differential change, OUTP change) in volts.
     Placements 0 to 3 come in the order of PLACEMENTS. Placements 4 and 6 are the null reads
-    of columns 0 and 3, and placement 5 (an edge in column 1's transfer, judged on column 3)
+    of columns 0 and 3, and placement 5 (the edge in column 0's transfer, judged on column 3)
     is not part of the model's kernel yet.
     """
     differential, single = {}, {}

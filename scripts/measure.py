@@ -23,9 +23,10 @@ from pathlib import Path
 FULL_SCALE_E = 60000
 GAIN_WINDOW_UV = (6.0, 12.0)
 NULL_LIMIT_MV = 0.03
-# supply deck steps: placements by name, and the null reads on columns 0 and 3
+# supply deck steps: placements by name, and the null reads on columns 0 and 3; placement 5
+# is the mid-PHI2 edge of column 0's transfer, judged on column 3, whose top plates float
 SUPPLY_PLACEMENTS = {0: "row_reset", 1: "phi2_end", 2: "phi2_mid", 3: "phir_open",
-                     5: "column1_transfer"}
+                     5: "other_transfer"}
 SUPPLY_NULLS = (4, 6)
 RAILS = ("vdda", "vddd")
 # settling cases of each phase: the channel's two reads of one and of four stepping columns
@@ -155,7 +156,7 @@ def worst_magnitude(values):
 
 def supply_figures(text):
     """Steps 0 to 3 and 5 are the placements, each against the reference read; steps 4 and 6
-    are read 0 against the reference on columns 0 and 3, the null case."""
+    are read 1 against the reference on columns 0 and 3, the null case."""
     rows = records(text, "step", 3)
     steps = {int(row[0]): row for row in rows}
     expected = sorted(SUPPLY_PLACEMENTS) + list(SUPPLY_NULLS)

@@ -269,7 +269,7 @@ def test_supply_figure_by_placement_keeps_its_sign():
     figures = measure.supply_figures(supply_case("supply_placements.log"))
     by_placement = {name: figures[f"{name}_mv"] for name in measure.SUPPLY_PLACEMENTS.values()}
     assert by_placement == pytest.approx({"row_reset": 0.2, "phi2_end": -0.65, "phi2_mid": 0.3,
-                                          "phir_open": 0.1, "column1_transfer": -0.4})
+                                          "phir_open": 0.1, "other_transfer": -0.4})
 
 
 @pytest.mark.parametrize("values", [[0.2, -0.9, 0.4], [-0.9, 0.4, 0.2], [0.4, 0.2, 0.9]])
@@ -320,7 +320,7 @@ def test_supply_command_prints_each_placement():
     result = run("supply", CASES / "supply_placements.log")
     assert result.returncode == 0
     assert "step_mv = 0.65\n" in result.stdout
-    assert "column1_transfer_mv = -0.4\n" in result.stdout
+    assert "other_transfer_mv = -0.4\n" in result.stdout
 
 
 # ---- settling -------------------------------------------------------------------------------

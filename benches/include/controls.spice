@@ -79,15 +79,16 @@ xdrive srst0 shigh shigh shigh shigh VSS VSS VSS scs0 scs1 scs2 scs3 sphi1 sphi2
 + lv_cs0 lv_cs1 lv_cs2 lv_cs3 lv_phi1 lv_phi2 lv_phir VDDD VSS control_drive
 .ends read_controls
 
-* ---- reads of columns 0, 1 and 3 ----------------------------------------------------------
-* Each read transfers columns 0, 1 and 3 in the sequencer's first three column slots (b = 18,
-* 29 and 40), so a placement on column 1's transfer can be judged on column 3. The run opens
-* with a lead-in of `lead` ticks in the reset state whose reset ends at tick 2, so that a
-* charge can reach the pixel before read 0 samples it. Read 0 keeps every CS closed from the
-* operating point until its PHI1 ends.
-.subckt split_read_controls lv_rst0 lv_rst1 lv_rst2 lv_rst3 lv_sel0 lv_sel1 lv_sel2 lv_sel3
+* ---- reads of columns 0 and 3 -------------------------------------------------------------
+* Each read transfers column 0 and then column 3 in the sequencer's first two column slots
+* (b = 18 and 29), so column 3's top plates float through column 0's whole transfer. The run
+* opens with a lead-in of `lead` ticks in the reset state, long enough for the supplies to
+* rise from zero and the bias to start; the row's reset ends 14 ticks before read 0, so that
+* a charge can reach the pixel before read 0 samples it. Read 0 keeps every CS closed from
+* the operating point until its PHI1 ends.
+.subckt pair_read_controls lv_rst0 lv_rst1 lv_rst2 lv_rst3 lv_sel0 lv_sel1 lv_sel2 lv_sel3
 + lv_cs0 lv_cs1 lv_cs2 lv_cs3 lv_phi1 lv_phi2 lv_phir VDDD VSS
-+ tick=15.625n period=64 lead=16
++ tick=15.625n period=62 lead=144
 .param tr  = 100p
 .param hi  = {vddd}
 .param tp  = {period*tick}
@@ -98,43 +99,37 @@ xdrive srst0 shigh shigh shigh shigh VSS VSS VSS scs0 scs1 scs2 scs3 sphi1 sphi2
 .param trst  = {11*tick}
 .param trsto = {15*tick}
 .param b0 = {18*tick}
-.param b1 = {29*tick}
-.param b2 = {40*tick}
+.param b3 = {29*tick}
 
 * ---- sources ------------------------------------------------------------------------------
-vrst0 srst0 VSS pwl(0 {hi} {2*tick} {hi} {2*tick+tr} 0 {t0} 0 {t0+trst} 0 {t0+trst+tr} {hi}
-+ {t0+trsto} {hi} {t0+trsto+tr} 0 {t1} 0) r={t0}
+vrst0 srst0 VSS pwl(0 {hi} {t0-14*tick} {hi} {t0-14*tick+tr} 0 {t0} 0 {t0+trst} 0
++ {t0+trst+tr} {hi} {t0+trsto} {hi} {t0+trsto+tr} 0 {t1} 0) r={t0}
 vhigh shigh VSS dc {hi}
 vphi1 sphi1 VSS pwl(0 0 {t0} 0 {t0+ton1} 0 {t0+ton1+tr} {hi} {t0+toff1} {hi} {t0+toff1+tr} 0
 + {t1} 0) r={t0}
 vphi2 sphi2 VSS pwl(0 0 {t0} 0
 + {t0+b0+tick} 0 {t0+b0+tick+tr} {hi} {t0+b0+7*tick} {hi} {t0+b0+7*tick+tr} 0
-+ {t0+b1+tick} 0 {t0+b1+tick+tr} {hi} {t0+b1+7*tick} {hi} {t0+b1+7*tick+tr} 0
-+ {t0+b2+tick} 0 {t0+b2+tick+tr} {hi} {t0+b2+7*tick} {hi} {t0+b2+7*tick+tr} 0 {t1} 0) r={t0}
++ {t0+b3+tick} 0 {t0+b3+tick+tr} {hi} {t0+b3+7*tick} {hi} {t0+b3+7*tick+tr} 0 {t1} 0) r={t0}
 vphir sphir VSS pwl(0 {hi} {t0} {hi}
 + {t0+b0} {hi} {t0+b0+tr} 0 {t0+b0+8*tick} 0 {t0+b0+8*tick+tr} {hi}
-+ {t0+b1} {hi} {t0+b1+tr} 0 {t0+b1+8*tick} 0 {t0+b1+8*tick+tr} {hi}
-+ {t0+b2} {hi} {t0+b2+tr} 0 {t0+b2+8*tick} 0 {t0+b2+8*tick+tr} {hi} {t1} {hi}) r={t0}
++ {t0+b3} {hi} {t0+b3+tr} 0 {t0+b3+8*tick} 0 {t0+b3+8*tick+tr} {hi} {t1} {hi}) r={t0}
 vcs0 scs0 VSS pwl(0 {hi} {t0+toff1} {hi} {t0+toff1+tr} 0
 + {t0+b0+tick} 0 {t0+b0+tick+tr} {hi} {t0+b0+7*tick} {hi} {t0+b0+7*tick+tr} 0
 + {t1} 0 {t1+ton1} 0 {t1+ton1+tr} {hi} {t1+toff1} {hi} {t1+toff1+tr} 0
 + {t1+b0+tick} 0 {t1+b0+tick+tr} {hi} {t1+b0+7*tick} {hi} {t1+b0+7*tick+tr} 0 {t1+tp} 0)
 + r={t1}
 vcs1 scs1 VSS pwl(0 {hi} {t0+toff1} {hi} {t0+toff1+tr} 0
-+ {t0+b1+tick} 0 {t0+b1+tick+tr} {hi} {t0+b1+7*tick} {hi} {t0+b1+7*tick+tr} 0
-+ {t1} 0 {t1+ton1} 0 {t1+ton1+tr} {hi} {t1+toff1} {hi} {t1+toff1+tr} 0
-+ {t1+b1+tick} 0 {t1+b1+tick+tr} {hi} {t1+b1+7*tick} {hi} {t1+b1+7*tick+tr} 0 {t1+tp} 0)
-+ r={t1}
++ {t1} 0 {t1+ton1} 0 {t1+ton1+tr} {hi} {t1+toff1} {hi} {t1+toff1+tr} 0 {t1+tp} 0) r={t1}
 vcs2 scs2 VSS pwl(0 {hi} {t0+toff1} {hi} {t0+toff1+tr} 0
 + {t1} 0 {t1+ton1} 0 {t1+ton1+tr} {hi} {t1+toff1} {hi} {t1+toff1+tr} 0 {t1+tp} 0) r={t1}
 vcs3 scs3 VSS pwl(0 {hi} {t0+toff1} {hi} {t0+toff1+tr} 0
-+ {t0+b2+tick} 0 {t0+b2+tick+tr} {hi} {t0+b2+7*tick} {hi} {t0+b2+7*tick+tr} 0
++ {t0+b3+tick} 0 {t0+b3+tick+tr} {hi} {t0+b3+7*tick} {hi} {t0+b3+7*tick+tr} 0
 + {t1} 0 {t1+ton1} 0 {t1+ton1+tr} {hi} {t1+toff1} {hi} {t1+toff1+tr} 0
-+ {t1+b2+tick} 0 {t1+b2+tick+tr} {hi} {t1+b2+7*tick} {hi} {t1+b2+7*tick+tr} 0 {t1+tp} 0)
++ {t1+b3+tick} 0 {t1+b3+tick+tr} {hi} {t1+b3+7*tick} {hi} {t1+b3+7*tick+tr} 0 {t1+tp} 0)
 + r={t1}
 
 * ---- buffers ------------------------------------------------------------------------------
 xdrive srst0 shigh shigh shigh shigh VSS VSS VSS scs0 scs1 scs2 scs3 sphi1 sphi2 sphir
 + lv_rst0 lv_rst1 lv_rst2 lv_rst3 lv_sel0 lv_sel1 lv_sel2 lv_sel3
 + lv_cs0 lv_cs1 lv_cs2 lv_cs3 lv_phi1 lv_phi2 lv_phir VDDD VSS control_drive
-.ends split_read_controls
+.ends pair_read_controls

@@ -101,23 +101,23 @@ end of the phase.
 ### 2.3 Supply step by placement
 
 Each judged read gets one 20 mV VDDA edge at one placement, in one transient with edge-free
-reads as the reference. The table below gives the differential output change of each
-placement over the 12 mismatch samples at tt in the stopped run ci11 (extracted, commit
-f9e655e), in mV, as mean and sigma, and the one slow_cold sample that finished. The
-systematic part of the row-reset placement, -0.14 mV on the first drawing, is gone.
+reads as the reference; the deck powers up from zero and each read transfers column 0 and
+then column 3 (design notes, items 10.1 and 10.3). The table gives the differential output
+change of each placement in mV for mismatch samples 1 and 2 at tt and slow_cold, from
+scratch runs sup_tt and sup_sc of this deck on the extracted amplifier. The whole 36-sample
+figure is the supply_step row of the sign-off run.
 
-| Placement                          | tt, 12 samples  | slow_cold, sample 1 |
-|------------------------------------|-----------------|---------------------|
-| during the row reset               | 0.001 / 0.030   | 0.036               |
-| 5 ns before PHI2 ends              | 0.003 / 0.014   | 0.012               |
-| mid-PHI2                           | -0.003 / 0.035  | 0.042               |
-| just after PHIR opens              | 0.000 / 0.035   | 0.044               |
-| column 1's transfer, on column 3   | 0.011 / 0.054   | 0.137               |
+| Placement                               | tt, 1 / 2       | slow_cold, 1 / 2 |
+|-----------------------------------------|-----------------|------------------|
+| during the row reset                    | 0.039 / -0.045  | 0.036 / -0.035   |
+| 5 ns before PHI2 ends                   | 0.014 / -0.006  | 0.011 / 0.002    |
+| mid-PHI2                                | 0.043 / -0.044  | 0.040 / -0.037   |
+| just after PHIR opens                   | 0.044 / -0.043  | 0.042 / -0.026   |
+| column 0's transfer, on column 3        | 0.152 / 0.037   | 0.143 / 0.033    |
 
-The worst at tt is 0.148 mV (sample 1, column 1's transfer), within the 0.3 mV stretch row.
-Slow_cold mismatch sample 2 found no operating point in the same run and fell back to
-ngspice's transient one, which the bench rejects, so the supply row is not shown met at
-slow_cold (design notes, item 9.11).
+The worst of these is 0.152 mV (tt sample 1, on column 3), within the 0.3 mV stretch row.
+The 12 tt samples of the previous deck (stopped run ci11, commit f9e655e) gave sigmas of
+0.014 to 0.035 mV on the four column-0 placements and 0.054 mV on column 3.
 
 ## 3. Use
 

@@ -835,3 +835,69 @@ internal thermal node (dt); a nodeset of its 53 thermal nodes at 0 did not help 
 Both items are open: the
 supply bench needs reads that transfer only the columns a placement needs, and the
 operating point of that sample needs its cause found.
+
+## 10. Landing the stage
+
+**10.1 The supply bench now powers up from zero.** Slow_cold mismatch sample 2 found no
+operating point at full supply from any start that ngspice tries (item 9.11). Two more
+trials on that sample's deck failed the same way: five more option sets (noopiter,
+gminfactor 2 and 3, gmin stepping skipped, 100 source steps) and nodesets on the fifteen
+level shifters' nodes alone. Leaving one group out of the full nodeset showed which groups
+Newton needs. Without the drivers' group (level shifters and control buffers) it fell back
+again. Without any one other group (bias, amplifier, pixel array, channel top nodes) it
+converged. So the drivers' latches are needed, but they are not enough. The cause is
+Newton's path, not the circuit, and it is still not known.
+Fix: the deck's supplies rise from zero in a lead-in of 144 ticks (VDDD over 0.2 us, VDDA
+over 0.5 us), so the operating point is the unpowered one. Gmin stepping finds it. The
+channel then starts as it does on a chip: the bias starts within 0.45 us of its ramp
+(start-up bench), and the row's reset ends 14 ticks before read 0. No uic is used and no
+transient operating point. Scratch runs of the new deck on the extracted amplifier (runs
+sup_tt and sup_sc, mismatch samples 1 and 2): slow_cold sample 2 ran, worst placement
+0.037 mV. Tt sample 1 moved by at most 1.9 uV on each placement of item 9.7's deck, and
+placement 5 by 3.8 uV (its edge is now in column 0's transfer, item 10.3).
+
+**10.2 The planted start-up fault gave no value.** In the signed-off run of the previous
+commit, `startup_removed` did not fail its row. The bench's operating point at the final
+VDDA found no solution at slow_cold once the start-up device was gone: gmin and source
+stepping failed, and ngspice fell back to a transient one. That run had no value, and the
+fault check counts only a pass turning into a fail. KLU, rshunt 1e9, gmin 1e-10, more
+steps, and nodesets on the bias core alone each still fell back. A nodeset on the channel's
+top nodes converged.
+Fix: the start-up bench gives Newton starting guesses at the reset state's levels. Pixel
+nodes start at VRST (0.7 VDDA), columns one follower V_GS below, and outputs and CMC near
+VCM. A nodeset only starts the iteration, and no element is added. Scratch runs st (fault
+patched) and st_prod (product), extracted amplifier: with the fault, 14 us at all three
+corners (the window, so the row fails); the product gives 0.22 to 0.44 us.
+
+**10.3 Run time.** The CI run of commit 6037fb8 took 6812 s and 443 CPU-min. Single
+benches at tt on this 8-core machine, with about ten runs at once (runs bt_*), took these
+times in seconds:
+
+| bench | s | bench | s |
+|---|---|---|---|
+| supply, one sample | 265 (alone) | gain | 164 |
+| inl | 316 | settle, both temperatures | 469 |
+| noise | 82 | stab | 92 |
+| startup | 102 | frame | 619 |
+| model | 564 | power | 1486 |
+
+The ngspice profile of a supply sample showed that 83 % of the time goes to the device
+load, over 50,440 Newton iterations at 12,637 accepted time points. About 88 time points
+go to each tick that has a control edge, and 5 to a quiet tick, so the cost follows the
+edges. Three changes were kept:
+- The supply deck's reads transfer column 0 and then column 3, not columns 0, 1 and 3.
+  Placement 5 is now the mid-PHI2 edge of read 5 (column 0's transfer), judged on
+  column 3, whose top plates float through that whole transfer. The edge stays high until
+  column 3 has been sampled. That is one read less and two edge ticks fewer per read:
+  9,557 time points against 12,637 at tt sample 1.
+- Gain, INL and settle take a largest step of 3 ns, as supply, frame and power do, instead
+  of 1 ns. Runs t3_* at tt: gain 8.6387 uV/e- (was 8.6389), 27 % fewer points; INL
+  0.0306 % FS (was 0.0297), 26 % fewer; settle PHI1 unchanged to 0.00001 % and PHI2 at
+  0.00003 to 0.00019 % (was 0.00038 to 0.00078, a few uV either way), 41 % fewer.
+- The start-up bench needed nothing more.
+
+Rejected: trtol 20 cut the supply deck's points by another 21 %. It moved tt sample 1 by
+at most 1.2 uV, but slow_cold sample 2 by up to 15 uV (placement 5), so it was not kept.
+Bench edges of 300 ps instead of 100 ps gave more time points, not fewer. The remaining
+cost is the edges themselves and the number of runs (36 supply samples, six settle runs),
+and the target of 150 CPU-min stays open (signoff/pending, ci_cpu_time).
