@@ -10,6 +10,10 @@
 .include include/sampler.spice
 .include include/controls.spice
 
+* KLU solves the matrix: at slow_cold, Sparse 1.3's factorisation took ten times as long
+* for the same iterations (design notes, item 10.3), and no figure moved.
+.option klu
+
 .param tick     = 15.625n
 .param trelease = {4*tick}
 .param tcharge  = {15*tick}

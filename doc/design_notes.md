@@ -894,7 +894,7 @@ edges. Three changes were kept:
   of 1 ns. Runs t3_* at tt: gain 8.6387 uV/e- (was 8.6389), 27 % fewer points; INL
   0.0306 % FS (was 0.0297), 26 % fewer; settle PHI1 unchanged to 0.00001 % and PHI2 at
   0.00003 to 0.00019 % (was 0.00038 to 0.00078, a few uV either way), 41 % fewer.
-- The transient benches (supply, gain, INL, settle, frame) solve the matrix with KLU. At
+- The transient benches (supply, gain, INL, settle, frame, power) solve the matrix with KLU. At
   slow_cold, Sparse 1.3's factorisation took 213 s of a 399 s supply sample against 21 s
   at tt, for the same 27,000 iterations; with KLU, slow_cold sample 2 took 290 s against
   570 s with Sparse in run sup_sc (both among about ten runs at once), and no placement
@@ -902,7 +902,9 @@ edges. Three changes were kept:
   slow_cold, with and without KLU under the same load (runs kl_* and sp_*), gain took 171
   against 242 s, INL 304 against 407, settle 258 against 342 and frame 612 against 822,
   with the same figures to the printed digit (gain 7.97567 uV/e-, INL 0.01256 % FS, settle
-  0.00043 and 0.00298 %, frame 16 pixels with cg_fit 7.98795 uV/e-). The noise and
+  0.00043 and 0.00298 %, frame 16 pixels with cg_fit 7.98795 uV/e-). Power, run at tt
+  only, took 1257 s with KLU (run kl_power) and 1486 s without (run bt_power, under a
+  heavier load), both 2.12585 mW. The noise and
   stability benches keep Sparse: with KLU, ngspice refused the noise analysis and the
   stability bench gave no value. The start-up bench also keeps Sparse, because its start
   time moved by 6 ns with KLU.
