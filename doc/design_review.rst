@@ -297,10 +297,11 @@ doc/design_notes.md, section 9.
    * - DR-35
      - The additions would take CI past 200 CPU-min.
      - serious
-     - One-transient supply bench; time of each bench recorded. Not met yet: on the new
-       circuit the supply bench alone takes about 300 CPU-min (design notes, item 9.11),
-       and the item stays in signoff/pending.
-     - .ci/run time report; design notes, item 9.11.
+     - One-transient supply bench whose reads transfer columns 0 and 3, KLU in the
+       transient benches and a 3 ns largest step (design notes, item 10.3); time of each
+       bench recorded. Not met yet: run ci12 took 242 CPU-min, 117 of them in the supply
+       bench, and the item stays in signoff/pending.
+     - .ci/run time report; design notes, items 9.11 and 10.3.
    * - DR-36
      - A plain wire joining the dark units dilutes their coupling ratios.
      - minor

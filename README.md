@@ -103,21 +103,19 @@ end of the phase.
 Each judged read gets one 20 mV VDDA edge at one placement, in one transient with edge-free
 reads as the reference; the deck powers up from zero and each read transfers column 0 and
 then column 3 (design notes, items 10.1 and 10.3). The table gives the differential output
-change of each placement in mV for mismatch samples 1 and 2 at tt and slow_cold, from
-scratch runs sup_tt and sup_sc of this deck on the extracted amplifier. The whole 36-sample
-figure is the supply_step row of the sign-off run.
+change of each placement over the 12 mismatch samples of each corner, as mean / sigma in
+mV, from run ci12 (the clean-clone .ci/run of commit 9c93dda, extracted amplifier).
 
-| Placement                               | tt, 1 / 2       | slow_cold, 1 / 2 |
-|-----------------------------------------|-----------------|------------------|
-| during the row reset                    | 0.039 / -0.045  | 0.036 / -0.035   |
-| 5 ns before PHI2 ends                   | 0.014 / -0.006  | 0.011 / 0.002    |
-| mid-PHI2                                | 0.043 / -0.044  | 0.040 / -0.037   |
-| just after PHIR opens                   | 0.044 / -0.043  | 0.042 / -0.026   |
-| column 0's transfer, on column 3        | 0.152 / 0.037   | 0.143 / 0.033    |
+| Placement                           | tt              | slow_cold       | fast_hot        |
+|-------------------------------------|-----------------|-----------------|-----------------|
+| during the row reset                | 0.001 / 0.030   | -0.001 / 0.033  | 0.000 / 0.040   |
+| 5 ns before PHI2 ends               | 0.002 / 0.015   | 0.001 / 0.012   | -0.002 / 0.016  |
+| mid-PHI2                            | -0.006 / 0.035  | -0.006 / 0.034  | -0.007 / 0.039  |
+| just after PHIR opens               | -0.004 / 0.034  | -0.005 / 0.034  | -0.005 / 0.038  |
+| column 0's transfer, on column 3    | 0.012 / 0.055   | 0.011 / 0.053   | 0.013 / 0.063   |
 
-The worst of these is 0.152 mV (tt sample 1, on column 3), within the 0.3 mV stretch row.
-The 12 tt samples of the previous deck (stopped run ci11, commit f9e655e) gave sigmas of
-0.014 to 0.035 mV on the four column-0 placements and 0.054 mV on column 3.
+The worst of the 36 samples is 0.165 mV (fast_hot sample 1, on column 3), within the 0.3
+mV stretch row; the null reads stay within 0.015 mV.
 
 ## 3. Use
 

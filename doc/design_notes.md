@@ -914,3 +914,10 @@ at most 1.2 uV, but slow_cold sample 2 by up to 15 uV (placement 5), so it was n
 Bench edges of 300 ps instead of 100 ps gave more time points, not fewer. The remaining
 cost is the edges themselves and the number of runs (36 supply samples, six settle runs),
 and the target of 150 CPU-min stays open (signoff/pending, ci_cpu_time).
+Run ci12, a clean-clone `bash .ci/run` of commit 9c93dda with an empty HOME on this 8-core
+machine (sign-off with four jobs), gave SIGNOFF PASS on both configurations, every planted
+fault caught, in 3880 s and 242 CPU-min. Bench times in minutes, summed over their runs:
+supply 116.9 (36 runs), frame 29.1, power 23.2, model 19.2, settle 14.5, inl 9.1, gain 3.9,
+startup 3.2, stab 3.1, flow 2.7, noise 1.9, and the faults 4.5 minutes of wall time. The
+run before (commit 6037fb8) took 443 CPU-min. The supply bench is still half of the whole,
+about 3.2 CPU-min a sample at every corner now that slow_cold no longer costs twice tt.
