@@ -43,33 +43,32 @@ counts pixels: four rows of four active pixels and one dark pixel.
 
 ## 2. Results
 
-The figures below come from `signoff sim` runs of the project's benches on commit 8b23fae,
-with sc_amp simulated as the C-only extraction of layout/sc_amp.tcl and the other cells
-netlisted by xschem or hand-written SPICE (runs ext3 and val1 and the stopped run ci11 of the kreadcolumn
-design notes, section 9). The drawn amplifier's own figures come from its sign-off run on
-the same commit (SIGNOFF PASS). A whole `bash .ci/run` of this stage was started but not
-finished within the session (design notes, item 9.11), so the model, power, sequencer and
-flow rows below are those of run ci9 on the earlier circuit and say so. The datasheet
-(doc/datasheet.md, from `make datasheet`) still gives the figures of run ci8.
+The figures below come from run ci12: a clean-clone `bash .ci/run` of commit 9c93dda with
+an empty HOME, which gave SIGNOFF PASS on both configurations in 3880 s and 242 CPU-min
+(design notes, item 10.3). sc_amp is simulated as the C-only extraction of
+layout/sc_amp.tcl and the other cells are netlisted by xschem or hand-written SPICE. The
+output at 0 e- comes from `make mismatch` on commit 8b23fae (design notes, section 9). The
+datasheet (doc/datasheet.md, from `make datasheet`) still gives the figures of run ci8.
 
 ### 2.1 Channel
 
 | Row (limit)                          | tt      | slow_cold | fast_hot | Source |
 |--------------------------------------|---------|-----------|----------|--------|
-| conversion gain (6 to 12 uV/e-)      | 8.64    | 7.98      | 9.35     | extracted, ext3 |
-| INL (1 % FS)                         | 0.030   | 0.012     | 0.070    | extracted, ci11 (stopped) |
-| read noise at 70 C (220 e- rms)      | 149.8   | 155.2     | 144.6    | extracted, ext3, estimate |
-| PHI1 settling at 0 / 70 C (0.1 %)    | 0.0004 / 0.0004 | 0.00005 / 0.0004 | 0.0003 / 0.0004 | extracted, ext3 |
-| PHI2 settling at 0 / 70 C (0.1 %)    | 0.0004 / 0.0008 | 0.0038 / 0.0055 | 0.0002 / 0.0002 | extracted, ext3 |
-| DM phase margin, worst state (60 deg) | 73.4   | 74.9      | 71.4     | extracted, ext3 |
-| CM phase margin, worst state (45 deg) | 72.7   | 73.3      | 71.9     | extracted, ext3 |
-| bias start-up (2 us)                 | 0.32    | 0.44      | 0.22     | extracted, ext3 |
-| frame, pixels read (16)              | 16      | 16        | 16       | extracted, val1 |
+| conversion gain (6 to 12 uV/e-)      | 8.64    | 7.98      | 9.35     | extracted, ci12 |
+| INL (1 % FS)                         | 0.031   | 0.013     | 0.070    | extracted, ci12 |
+| read noise at 70 C (220 e- rms)      | 149.8   | 155.2     | 144.6    | extracted, ci12, estimate |
+| PHI1 settling at 0 / 70 C (0.1 %)    | 0.0004 / 0.0004 | 0.0004 / 0.0004 | 0.0003 / 0.0004 | extracted, ci12 |
+| PHI2 settling at 0 / 70 C (0.1 %)    | 0.00003 / 0.0002 | 0.0019 / 0.0030 | 0.0002 / 0.0002 | extracted, ci12 |
+| DM phase margin, worst state (60 deg) | 73.4   | 74.9      | 71.4     | extracted, ci12 |
+| CM phase margin, worst state (45 deg) | 72.7   | 73.3      | 71.9     | extracted, ci12 |
+| bias start-up (2 us)                 | 0.32    | 0.44      | 0.22     | extracted, ci12 |
+| supply step, 12 mismatch samples (1 mV) | 0.152 | 0.143   | 0.165    | extracted, ci12 |
+| frame, pixels read (16)              | 16      | 16        | 16       | extracted, ci12 |
 | output at 0 e-, 30 mismatch samples  | -0.30 mV mean, 3.49 mV sigma | | | extracted, make mismatch |
-| power at tt, one row of READ (3 mW)  | 2.06    |           |          | schematic, OTA work (2.02 before it); the run on this commit timed out under load |
-| model against transistors (2 %)      | 1.11    | 1.00      | 1.25     | model, run ci9, earlier circuit |
-| sequencer bench (RTL)                | 0 failures, 0 unknowns | | | RTL, run ci9 |
-| routed sequencer, setup / hold slack (0 ns) | 6.20 / 0.0996 | | | routed netlist, run ci9 |
+| power at tt, one row of READ (3 mW)  | 2.13    |           |          | extracted, ci12 |
+| model against transistors (2 %)      | 1.01    | 0.94      | 1.11     | model, ci12 |
+| sequencer bench (RTL)                | 0 failures, 0 unknowns, 9163 cycles | | | RTL, ci12 |
+| routed sequencer, setup / hold slack (0 ns) | 6.20 / 0.0996 | | | routed netlist, ci12 |
 
 The read noise is an estimate from .noise of the PHI1 and PHI2 configurations plus the
 analytic terms, each counted once: the pixel resets with the dark node's own capacitance,
@@ -83,7 +82,7 @@ with the bias core held at zero current until then.
 ### 2.2 Drawn amplifier
 
 The redrawn sc_amp passed DRC, LVS and its own row in its sign-off run on commit 8b23fae
-(signoff/sc_amp.toml, SIGNOFF PASS, extracted). Its area is 34,055 um2, and the C-only
+(signoff/sc_amp.toml, SIGNOFF PASS, extracted), and again in run ci12. Its area is 34,055 um2, and the C-only
 extraction holds 1,742 fF of wiring. Every twin pair's coupling to every aggressor differs
 by at most 0.044 fF between the twins (scripts/coupling.py, design notes, item 9.8).
 
