@@ -10,8 +10,8 @@
 .include include/sampler.spice
 .include include/controls.spice
 
-* KLU solves the matrix: at slow_cold, Sparse 1.3's factorisation took ten times as long
-* for the same iterations (design notes, item 10.3), and no figure moved.
+* KLU solves the matrix, as in the other transient benches; at tt it gave the same power
+* (design notes, item 10.3).
 .option klu
 
 .param tick     = 15.625n

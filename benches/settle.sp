@@ -11,8 +11,8 @@
 .include include/bench_channel.spice
 .include include/controls.spice
 
-* KLU solves the matrix: at slow_cold, Sparse 1.3's factorisation took ten times as long
-* for the same iterations (design notes, item 10.3), and no figure moved.
+* KLU solves the matrix: at slow_cold it took a quarter less time than Sparse 1.3 and
+* moved no printed figure (design notes, item 10.3).
 .option klu
 
 .param tick  = 15.625n

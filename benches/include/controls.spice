@@ -118,9 +118,8 @@ vcs0 scs0 VSS pwl(0 {hi} {t0+toff1} {hi} {t0+toff1+tr} 0
 + {t1} 0 {t1+ton1} 0 {t1+ton1+tr} {hi} {t1+toff1} {hi} {t1+toff1+tr} 0
 + {t1+b0+tick} 0 {t1+b0+tick+tr} {hi} {t1+b0+7*tick} {hi} {t1+b0+7*tick+tr} 0 {t1+tp} 0)
 + r={t1}
-vcs1 scs1 VSS pwl(0 {hi} {t0+toff1} {hi} {t0+toff1+tr} 0
-+ {t1} 0 {t1+ton1} 0 {t1+ton1+tr} {hi} {t1+toff1} {hi} {t1+toff1+tr} 0 {t1+tp} 0) r={t1}
-vcs2 scs2 VSS pwl(0 {hi} {t0+toff1} {hi} {t0+toff1+tr} 0
+* columns 1 and 2 sample in PHI1 and are not transferred, so one source serves both
+vcs12 scs12 VSS pwl(0 {hi} {t0+toff1} {hi} {t0+toff1+tr} 0
 + {t1} 0 {t1+ton1} 0 {t1+ton1+tr} {hi} {t1+toff1} {hi} {t1+toff1+tr} 0 {t1+tp} 0) r={t1}
 vcs3 scs3 VSS pwl(0 {hi} {t0+toff1} {hi} {t0+toff1+tr} 0
 + {t0+b3+tick} 0 {t0+b3+tick+tr} {hi} {t0+b3+7*tick} {hi} {t0+b3+7*tick+tr} 0
@@ -129,7 +128,7 @@ vcs3 scs3 VSS pwl(0 {hi} {t0+toff1} {hi} {t0+toff1+tr} 0
 + r={t1}
 
 * ---- buffers ------------------------------------------------------------------------------
-xdrive srst0 shigh shigh shigh shigh VSS VSS VSS scs0 scs1 scs2 scs3 sphi1 sphi2 sphir
+xdrive srst0 shigh shigh shigh shigh VSS VSS VSS scs0 scs12 scs12 scs3 sphi1 sphi2 sphir
 + lv_rst0 lv_rst1 lv_rst2 lv_rst3 lv_sel0 lv_sel1 lv_sel2 lv_sel3
 + lv_cs0 lv_cs1 lv_cs2 lv_cs3 lv_phi1 lv_phi2 lv_phir VDDD VSS control_drive
 .ends pair_read_controls
