@@ -2,7 +2,7 @@
 
 # kreadcolumn datasheet
 
-Figures come from sign-off run ci8 (commit 22f8c2f, 2026-12-23 20:35 UTC) unless a table says otherwise. Each figure names its source: the extracted amplifier (C-only extraction of the drawn sc_amp, the other cells as schematics), the schematic, or the Python error-and-noise model.
+Figures come from sign-off run ci13 (commit 0eb8a0d, 2026-12-24 14:59 UTC) unless a table says otherwise. Each figure names its source: the extracted amplifier (C-only extraction of the drawn sc_amp, the other cells as schematics), the schematic, or the Python error-and-noise model.
 
 ## 1. Description
 
@@ -52,38 +52,38 @@ The channel is specified for VDDA from 3 to 3.6 V, VDDD from 1.08 to 1.32 V and 
 
 ## 4. Electrical characteristics
 
-The table below gives every row of the specification. Min and max are taken over the three corners and typ is the tt figure. A row with mismatch samples gives the worst sample at each corner. Stretch rows gate nothing. The verdicts of run ci8 were: kreadcolumn PASS, sc_amp PASS.
+The table below gives every row of the specification. Min and max are taken over the three corners and typ is the tt figure. A row with mismatch samples gives the worst sample at each corner. Stretch rows gate nothing. The verdicts of run ci13 were: kreadcolumn PASS, sc_amp PASS.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain |  | 7.86 | 8.5 | 9.19 | 6 to 12 | uV/e- | extracted amplifier, run ci8 |
-| Integral nonlinearity |  | 0.0093 | 0.0259 | 0.0642 | at most 1 | % FS | extracted amplifier, run ci8 |
-| Supply-step error, 20 mV VDDA step | worst of 12 mismatch samples | 0.154 | 0.177 | 0.258 | at most 1 | mV | extracted amplifier, run ci8 |
-| Supply-step error, 20 mV VDDA step (stretch) | worst of 12 mismatch samples | 0.154 | 0.177 | 0.258 | at most 0.3 | mV | extracted amplifier, run ci8 |
-| Read noise | 70 C | 182 | 189 | 196 | at most 220 | e- rms | extracted amplifier, run ci8 |
-| PHI1 settling error at 80 ns | 0 C | 0.00476 | 0.0168 | 0.0214 | at most 0.1 | % | extracted amplifier, run ci8 |
-| PHI1 settling error at 80 ns | 70 C | 0.0137 | 0.0137 | 0.0246 | at most 0.1 | % | extracted amplifier, run ci8 |
-| PHI2 settling error at 80 ns | 0 C | 0.00129 | 0.0014 | 0.00304 | at most 0.1 | % | extracted amplifier, run ci8 |
-| PHI2 settling error at 80 ns | 70 C | 0.00112 | 0.00143 | 0.0042 | at most 0.1 | % | extracted amplifier, run ci8 |
-| Power over one row of READ | tt only |  | 1.91 |  | at most 3 | mW | extracted amplifier, run ci8 |
-| Model against transistors, conversion gain |  | 1 | 1.11 | 1.25 | at most 2 | % | model, run ci8 |
-| Pixels read from a frame | tt only |  | 16 |  | at least 16 | pixels | extracted amplifier, run ci8 |
-| Pixels read from a frame |  | 16 | 16 | 16 | at least 16 | pixels | extracted amplifier, run ci8 |
-| Phase margin, differential loop |  | 81.4 | 82.2 | 82.9 | at least 60 | deg | extracted amplifier, run ci8 |
-| Phase margin, common-mode loop |  | 82.4 | 82.6 | 82.7 | at least 45 | deg | extracted amplifier, run ci8 |
-| Bias start-up time |  | 0.36 | 0.473 | 0.618 | at most 2 | us | extracted amplifier, run ci8 |
-| Sequencer bench failures | tt only |  | 0 |  | at most 0 | count | RTL in Icarus, run ci8 |
-| Sequencer bench cycles checked | tt only |  | 9,163 |  | at least 1000 | cycles | RTL in Icarus, run ci8 |
-| Sequencer unknown outputs after reset | tt only |  | 0 |  | at most 0 | count | RTL in Icarus, run ci8 |
-| Setup slack of the routed sequencer | tt only |  | 6.2 |  | at least 0 | ns | routed netlist, run ci8 |
-| Hold slack of the routed sequencer | tt only |  | 0.0996 |  | at least 0 | ns | routed netlist, run ci8 |
-| Routing DRC and antenna violations | tt only |  | 0 |  | at most 0 | count | routed netlist, run ci8 |
-| sc_amp alone, worse phase settling error at 80 ns | 0 C | 0.00281 | 0.0394 | 0.0727 | at most 0.1 | % | extracted amplifier, run ci8 |
-| sc_amp alone, worse phase settling error at 80 ns | 70 C | 0.0109 | 0.0441 | 0.0715 | at most 0.1 | % | extracted amplifier, run ci8 |
+| Conversion gain |  | 7.98 | 8.64 | 9.35 | 6 to 12 | uV/e- | extracted amplifier, run ci13 |
+| Integral nonlinearity |  | 0.0126 | 0.0305 | 0.0702 | at most 1 | % FS | extracted amplifier, run ci13 |
+| Supply-step error, 20 mV VDDA step | worst of 12 mismatch samples | 0.143 | 0.152 | 0.165 | at most 1 | mV | extracted amplifier, run ci13 |
+| Supply-step error, 20 mV VDDA step (stretch) | worst of 12 mismatch samples | 0.143 | 0.152 | 0.165 | at most 0.3 | mV | extracted amplifier, run ci13 |
+| Read noise | 70 C | 145 | 150 | 155 | at most 220 | e- rms | extracted amplifier, run ci13 |
+| PHI1 settling error at 80 ns | 0 C | 0.000344 | 0.000378 | 0.000413 | at most 0.1 | % | extracted amplifier, run ci13 |
+| PHI1 settling error at 80 ns | 70 C | 0.000353 | 0.000389 | 0.000426 | at most 0.1 | % | extracted amplifier, run ci13 |
+| PHI2 settling error at 80 ns | 0 C | 2.7e-05 | 2.7e-05 | 0.00188 | at most 0.1 | % | extracted amplifier, run ci13 |
+| PHI2 settling error at 80 ns | 70 C | 0.000177 | 0.000195 | 0.00298 | at most 0.1 | % | extracted amplifier, run ci13 |
+| Power over one row of READ | tt only |  | 2.13 |  | at most 3 | mW | extracted amplifier, run ci13 |
+| Model against transistors, conversion gain |  | 0.942 | 1.01 | 1.11 | at most 2 | % | model, run ci13 |
+| Pixels read from a frame | tt only |  | 16 |  | at least 16 | pixels | extracted amplifier, run ci13 |
+| Pixels read from a frame |  | 16 | 16 | 16 | at least 16 | pixels | extracted amplifier, run ci13 |
+| Phase margin, differential loop |  | 71.4 | 73.4 | 74.9 | at least 60 | deg | extracted amplifier, run ci13 |
+| Phase margin, common-mode loop |  | 71.9 | 72.7 | 73.3 | at least 45 | deg | extracted amplifier, run ci13 |
+| Bias start-up time |  | 0.224 | 0.317 | 0.438 | at most 2 | us | extracted amplifier, run ci13 |
+| Sequencer bench failures | tt only |  | 0 |  | at most 0 | count | RTL in Icarus, run ci13 |
+| Sequencer bench cycles checked | tt only |  | 9,163 |  | at least 1000 | cycles | RTL in Icarus, run ci13 |
+| Sequencer unknown outputs after reset | tt only |  | 0 |  | at most 0 | count | RTL in Icarus, run ci13 |
+| Setup slack of the routed sequencer | tt only |  | 6.2 |  | at least 0 | ns | routed netlist, run ci13 |
+| Hold slack of the routed sequencer | tt only |  | 0.0996 |  | at least 0 | ns | routed netlist, run ci13 |
+| Routing DRC and antenna violations | tt only |  | 0 |  | at most 0 | count | routed netlist, run ci13 |
+| sc_amp alone, worse phase settling error at 80 ns | 0 C | 0.00037 | 0.000741 | 0.00519 | at most 0.1 | % | extracted amplifier, run ci13 |
+| sc_amp alone, worse phase settling error at 80 ns | 70 C | 0 | 0.000579 | 0.00963 | at most 0.1 | % | extracted amplifier, run ci13 |
 
-![Output and INL residue against charge, run ci8](img/datasheet_inl.png)
+![Output and INL residue against charge, run ci13](img/datasheet_inl.png)
 
-The picture above gives the inl bench's output and its residue against the line through the end points, at each corner of run ci8 (extracted amplifier).
+The picture above gives the inl bench's output and its residue against the line through the end points, at each corner of run ci13 (extracted amplifier).
 
 ![PHI1 and PHI2 settling at tt](img/datasheet_settling.png)
 
@@ -118,34 +118,34 @@ The table below gives the ticks in which each control is high in that row.
 
 ## 6. Noise
 
-The model adds four uncorrelated terms, referred to the input in electrons rms. Each model figure is at the corner's own temperature. The read-noise row of the specification is the transistor estimate at 70 C (noise bench), and the dynamic range is 60,000 e- full scale over the model's total. The table below gives the terms at each corner of run ci8.
+The model adds four uncorrelated terms, referred to the input in electrons rms. Each model figure is at the corner's own temperature. The read-noise row of the specification is the transistor estimate at 70 C (noise bench), and the dynamic range is 60,000 e- full scale over the model's total. The table below gives the terms at each corner of run ci13.
 
 | Corner | Temperature, C | pixel kT/C | sampling kT/C | PHIR kT/C | signal chain | Model total | Read-noise row at 70 C | Dynamic range, dB |
 |---|---|---|---|---|---|---|---|---|
-| tt | 27 | 138 | 45.1 | 51.5 | 80.1 | 174 | 189 | 50.8 |
-| slow_cold | 0 | 137 | 44.6 | 49.4 | 79.2 | 172 | 196 | 50.9 |
-| fast_hot | 70 | 141 | 46.7 | 55.4 | 83.3 | 179 | 182 | 50.5 |
+| tt | 27 | 138 | 45 | 53.4 | 65.1 | 168 | 150 | 51.1 |
+| slow_cold | 0 | 137 | 44.6 | 51.1 | 63.8 | 166 | 155 | 51.2 |
+| fast_hot | 70 | 141 | 46.6 | 57.4 | 68.5 | 174 | 145 | 50.8 |
 
 ![Noise terms by corner](img/datasheet_noise.png)
 
 ## 7. Supply rejection
 
-A 20 mV VDDA step is placed once in a judged read. The supply-step row gives the worst differential output change over its 12 mismatch samples at each corner of run ci8 (extracted amplifier), against the specification's 1 mV.
+A 20 mV VDDA step is placed once in a judged read. The supply-step row gives the worst differential output change over its 12 mismatch samples at each corner of run ci13 (extracted amplifier), against the specification's 1 mV.
 
 | Corner | Worst step error, mV |
 |---|---|
-| tt | 0.177 |
-| slow_cold | 0.154 |
-| fast_hot | 0.258 |
+| tt | 0.152 |
+| slow_cold | 0.143 |
+| fast_hot | 0.165 |
 
 The model's nominal error for the same step at each placement is its coupling (from the model bench's supply run on nominal devices) times 20 mV. The single-ended figure is the change of OUTP alone, which the twin subtraction removes. The table below gives both.
 
 | Placement | tt, differential, uV | slow_cold, differential, uV | fast_hot, differential, uV | tt, OUTP alone, mV | slow_cold, OUTP alone, mV | fast_hot, OUTP alone, mV |
 |---|---|---|---|---|---|---|
-| during the row reset | -149.80 | -117.20 | -146.10 | 0.313 | 0.177 | -0.062 |
-| 5 ns before PHI2 ends | 49.10 | 15.10 | 95.10 | 2.349 | 2.381 | 2.338 |
-| mid-PHI2 | 44.70 | 38.60 | 54.10 | 1.969 | 2.011 | 2.122 |
-| just after PHIR opens | 45.40 | 35.30 | 51.60 | 1.765 | 1.804 | 1.893 |
+| during the row reset | 6.70 | -0.30 | -3.10 | 0.882 | 0.664 | 1.119 |
+| 5 ns before PHI2 ends | 4.70 | 3.30 | -0.30 | 1.375 | 1.628 | 1.147 |
+| mid-PHI2 | -7.20 | -7.50 | -8.20 | 0.963 | 1.156 | 0.832 |
+| just after PHIR opens | 0.90 | -5.60 | -8.00 | 0.991 | 1.190 | 0.844 |
 
 ![Model supply error by placement and corner](img/datasheet_supply.png)
 
@@ -159,19 +159,19 @@ The table below gives the figures at the process, supply and temperature crossin
 
 | Figure | ss_hot | ff_hot_low | ff_cold_high | sf_cold | sf_hot | fs_cold | fs_hot | ss_bcs | ff_wcs | Limit | Unit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| crossing_gain | 7.69 | 8.96 | 9.35 | 8.44 | 8.26 | 8.49 | 8.31 | 9.06 | 8 | 6 to 12 | uV/e- |
-| crossing_phi1 | 0.0237 | 0.0496 | 0.0214 | 0.0368 | 0.0338 | 0.0291 | 0.0287 | 0.0352 | 0.0341 | at most 0.1 | % |
-| crossing_phi2 | 0.0042 | 0.00133 | 0.00129 | 0.00162 | 0.00165 | 0.00161 | 0.00164 | 0.00113 | 0.00215 | at most 0.1 | % |
-| crossing_pm_dm | 83 | 81.6 | 81.4 | 82.2 | 82.3 | 82.4 | 82.4 | 81.7 | 82.7 | at least 60 | deg |
-| crossing_pm_cm | 82.1 | 83.1 | 83.3 | 82.9 | 82.4 | 83.2 | 82.6 | 82.5 | 82.7 | at least 45 | deg |
-| crossing_startup | 0.569 | 0.392 | 0.385 | 0.523 | 0.487 | 0.498 | 0.461 | 0.413 | 0.535 | at most 2 | us |
-| crossing_supply | 0.0863 | 0.169 | 0.165 | 0.177 | 0.134 | 0.123 | 0.0955 | 0.154 | 0.132 | at most 1 | mV |
+| crossing_gain | 7.8 | 9.11 | 9.52 | 8.58 | 8.38 | 8.63 | 8.44 | 9.22 | 8.12 | 6 to 12 | uV/e- |
+| crossing_phi1 | 0.000426 | 0.000362 | 0.000344 | 0.000383 | 0.000395 | 3.25e-05 | 0.000392 | 0.00015 | 0.000406 | at most 0.1 | % |
+| crossing_phi2 | 0.00298 | 0.000182 | 0.000175 | 0.000194 | 0.000198 | 0.000193 | 0.000197 | 0.00025 | 0.00082 | at most 0.1 | % |
+| crossing_pm_dm | 74 | 70.9 | 72.2 | 73.2 | 72.2 | 73.8 | 72.9 | 71.6 | 74.8 | at least 60 | deg |
+| crossing_pm_cm | 74.3 | 72 | 70.4 | 71.9 | 73 | 72.5 | 73.6 | 72.2 | 73.1 | at least 45 | deg |
+| crossing_startup | 0.385 | 0.227 | 0.248 | 0.345 | 0.304 | 0.334 | 0.285 | 0.276 | 0.357 | at most 2 | us |
+| crossing_supply | 0.0169 | 0.0112 | 0.0112 | 0.0075 | 0.0141 | 0.0132 | 0.013 | 0.0073 | 0.0117 | at most 1 | mV |
 
 The table below gives the figures of the over-range reads at the three corners, from `make overrange-corners` on the extracted amplifier, against the project's own rows.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Unit |
 |---|---|---|---|---|---|
-| Over-range error against the reference read | 0.116 | 0.162 | 0.0633 | at most 1 | % FS |
+| Over-range error against the reference read | 0.0116 | 0.0205 | 0.0129 | at most 1 | % FS |
 
 ## 9. Layout
 
@@ -179,7 +179,7 @@ The amplifier sc_amp is drawn by a Magic script: a common-centroid capacitor arr
 
 ![sc_amp layout](img/sc_amp_layout.png)
 
-The table below gives the drawn cell's sign-off in run ci8.
+The table below gives the drawn cell's sign-off in run ci13.
 
 | Item | Result |
 |---|---|
@@ -187,12 +187,12 @@ The table below gives the drawn cell's sign-off in run ci8.
 | DRC | pass |
 | LVS | pass |
 | extraction | pass |
-| area, um2 | 25,586 |
-| extracted wiring, fF | 1,355 |
+| area, um2 | 34,055 |
+| extracted wiring, fF | 1,742 |
 
 ## 10. Sequencer implementation
 
-The sequencer is synthesised to sg13g2_stdcell and placed and routed by the kit's stock OpenROAD flow, timed at its slow and fast corners with a 5 % derate. The sequencer bench is then run on the routed netlist. The table below gives the flow bench's figures in run ci8.
+The sequencer is synthesised to sg13g2_stdcell and placed and routed by the kit's stock OpenROAD flow, timed at its slow and fast corners with a 5 % derate. The sequencer bench is then run on the routed netlist. The table below gives the flow bench's figures in run ci13.
 
 | Figure | Value |
 |---|---|
@@ -208,6 +208,11 @@ The sequencer is synthesised to sg13g2_stdcell and placed and routed by the kit'
 The open items of the project's pending list, as committed with this datasheet, are printed below.
 
 ```
-ota_current_fast_hot            plan budget missed: the OTA draws 517 uA at fast_hot against 450 uA (398 uA at tt); a tail 15 % smaller keeps 450 uA but puts the slow_cold time constant over 7.5 ns
+ota_current_fast_hot            plan budget missed: the OTA draws 532 uA at fast_hot against 450 uA (409 uA at tt, one unit current of it for the cascode gate diode); a tail 15 % smaller keeps 450 uA but puts the slow_cold time constant over 7.5 ns
 clamp_level                     plan target missed: with 2 Me- the over-range clamp holds the pixel node at 1.21 V (tt), 0.98 V (slow_cold) and 1.44 V (fast_hot) instead of 1.4 V; the neighbour's over-range error stays within 0.17 % FS and the next read within 0.03 % FS; needs a VAB that tracks an hv NMOS threshold
+layout_pixel                    not built yet: the pixel is not drawn; its locked limits file is copied and no configuration includes it
+layout_col_sink                 not built yet: the column sink is not drawn; its locked limits file is copied and no configuration includes it
+layout_bias                     not built yet: the bias is not drawn; its locked limits file is copied and no configuration includes it
+layout_level_shifter            not built yet: the level shifter is not drawn; its locked limits file is copied and no configuration includes it
+cmfb_dummy                      not drawn: a 0.3/0.45 um dummy on CMC gated by PHIRB cut the output common-mode step at PHIR opening from 8.3-13.7 mV to 3.0-4.1 mV on the schematic, but the drawing helper's 0.3 um device breaks M1/M2/M3 rules; the step is common mode and no row moved (design notes, item 9.9)
 ```

@@ -183,7 +183,7 @@ The clamp holds the node at 0.98 V at slow_cold and 1.44 V at fast_hot instead o
 rises in 0.61 ns and falls in 0.65 ns, against the 5 ns budget. The shifter draws 3 pA from
 VDDA with its input high or low.
 
-**5.3 Crossings (make crossings).** Each block's shortest bench was run once at each
+**5.3 Crossings (make crossings).** Item 10.5 repeats these runs on the circuit of section 9. Each block's shortest bench was run once at each
 crossing that the specification's ranges allow and its three corners miss: gain (pixel and
 sink), settle (amplifier and switches), stab (both loops), startup (bias) and supply (the
 twins, nominal devices, no mismatch). The runs used runs/recorded.toml, the bias of item
@@ -913,7 +913,8 @@ Rejected: trtol 20 cut the supply deck's points by another 21 %. It moved tt sam
 at most 1.2 uV, but slow_cold sample 2 by up to 15 uV (placement 5), so it was not kept.
 Bench edges of 300 ps instead of 100 ps gave more time points, not fewer. The remaining
 cost is the edges themselves and the number of runs (36 supply samples, six settle runs),
-and the target of 150 CPU-min stays open (signoff/pending, ci_cpu_time).
+and with run ci12 (below) the target of 150 CPU-min stayed open; item 10.4 gives a later
+run of the same decks that met it.
 Run ci12, a clean-clone `bash .ci/run` of commit 9c93dda with an empty HOME on this 8-core
 machine (sign-off with four jobs), gave SIGNOFF PASS on both configurations, every planted
 fault caught, in 3880 s and 242 CPU-min. Bench times in minutes, summed over their runs:
@@ -921,3 +922,52 @@ supply 116.9 (36 runs), frame 29.1, power 23.2, model 19.2, settle 14.5, inl 9.1
 startup 3.2, stab 3.1, flow 2.7, noise 1.9, and the faults 4.5 minutes of wall time. The
 run before (commit 6037fb8) took 443 CPU-min. The supply bench is still half of the whole,
 about 3.2 CPU-min a sample at every corner now that slow_cold no longer costs twice tt.
+
+**10.4 The same decks took 142 CPU-min on a later day.** Run ci13 is a clean-clone
+`bash .ci/run` of commit 0eb8a0d with an empty HOME on the same 8-core machine, on
+2026-12-24. It gave SIGNOFF PASS on both configurations, all four planted faults caught, in
+2368 s and 142 CPU-min. That commit differs from ci12's only in comments and in one merged
+control source, and every printed figure equals ci12's to the printed digit. Bench times in
+minutes, summed over their runs: supply 66.7 (36 runs), frame 18.9, power 16.0, model 11.0,
+settle 7.5, inl 4.7, stab 2.1, startup 2.1, gain 2.1, flow 1.8, noise 1.1, amp 2.2, and the
+faults 2.4 minutes of wall time. A supply sample took about 1.85 min against 3.25 in ci12.
+Scratch runs the same day agree: tt sample 1 of the supply deck took 100 s alone (11,649
+time points, 35,523 iterations, 84 % of it in the device load), and two or four samples at
+once took 97 to 109 s each. The cut is the machine's, not the decks': the same work ran
+about 1.7 times faster than on the day of ci12, so 142 CPU-min is this run's figure and a
+slower machine gives more. On two cores it comes to about 71 min of sign-off. In the same
+scratch runs, abstol 1e-10 changed nothing, and abstol 1e-10 with vntol 1e-5 saved 6 % and
+moved placements by up to 6 uV, so neither was kept.
+
+**10.5 Crossings and over-range on the closed circuit.** Item 5.3's table was made on the
+circuit before section 9 (one dark line, transfer-state margins only). After run ci13,
+`make crossings` (JOBS=6) and `make overrange-corners` were run in its clone, on commit
+0eb8a0d with the extracted sc_amp, and `make results RUN=ci13` copied them with ci13's
+figures into runs/results, from which `make datasheet` and `make sweep-ripple` rewrote their
+documents. The first crossings run stopped on the supply row: every crossing gave under
+0.02 mV, so far below the 1 mV limit that signoff asked whether the figure is printed in mV.
+It is (scripts/measure.py prints step_mv in mV), so runs/recorded.toml now says so with
+`as_printed`, and the rerun passed every row. The supply runs use nominal devices, so the
+step is the twins' residue without mismatch; the null column is the same run's two
+edge-free reads against each other, within the bench's 0.03 mV bound. At ss_hot the null
+(0.022 mV) is larger than the step (0.017 mV), so there the step is below what this deck
+resolves. The nine crossings took 55.9 min summed over their 45 runs, six at once (supply 20.7,
+settle 14.2, gain 9.9, startup 5.9, stab 5.0); over-range took 10.6 min in 3 runs and gave
+0.012, 0.021 and 0.013 % FS at tt, slow_cold and fast_hot.
+
+| Crossing     | Process, res/cap | VDDA, VDDD, temp  | Gain uV/e- | PHI1 %  | PHI2 %  | PM DM/CM deg | Start us | Step mV | Null mV |
+|--------------|------------------|-------------------|------------|---------|---------|--------------|----------|---------|---------|
+| ss_hot       | ss, wcs          | 3.0, 1.08, 70 C   | 7.80       | 0.00043 | 0.00298 | 74.0 / 74.3  | 0.39     | 0.0169  | 0.0223  |
+| ff_hot_low   | ff, bcs          | 3.0, 1.08, 70 C   | 9.11       | 0.00036 | 0.00018 | 70.9 / 72.0  | 0.23     | 0.0112  | 0.0007  |
+| ff_cold_high | ff, bcs          | 3.6, 1.32, 0 C    | 9.52       | 0.00034 | 0.00017 | 72.2 / 70.4  | 0.25     | 0.0112  | 0.0012  |
+| sf_cold      | sf, typ          | 3.0, 1.08, 0 C    | 8.58       | 0.00038 | 0.00019 | 73.2 / 71.9  | 0.35     | 0.0075  | 0.0012  |
+| sf_hot       | sf, typ          | 3.0, 1.08, 70 C   | 8.38       | 0.00040 | 0.00020 | 72.2 / 73.0  | 0.30     | 0.0141  | 0.0056  |
+| fs_cold      | fs, typ          | 3.0, 1.08, 0 C    | 8.63       | 0.00003 | 0.00019 | 73.8 / 72.5  | 0.33     | 0.0132  | 0.0022  |
+| fs_hot       | fs, typ          | 3.0, 1.08, 70 C   | 8.44       | 0.00039 | 0.00020 | 72.9 / 73.6  | 0.29     | 0.0130  | 0.0049  |
+| ss_bcs       | ss, bcs          | 3.3, 1.2, 27 C    | 9.22       | 0.00015 | 0.00025 | 71.6 / 72.2  | 0.28     | 0.0073  | 0.0009  |
+| ff_wcs       | ff, wcs          | 3.3, 1.2, 27 C    | 8.12       | 0.00041 | 0.00082 | 74.8 / 73.1  | 0.36     | 0.0117  | 0.0089  |
+
+Each crossing runs at its own temperature. PHI1 and PHI2 are the settle bench's worst over
+its stepping cases; ss_hot is slow_cold's process, supplies and models at 70 C, which is
+where the settle row of ci13 found its worst, so the two give the same figures. The phase
+margins are the worst of the three feedback states.
