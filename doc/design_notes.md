@@ -927,17 +927,18 @@ about 3.2 CPU-min a sample at every corner now that slow_cold no longer costs tw
 `bash .ci/run` of commit 0eb8a0d with an empty HOME on the same 8-core machine, on
 2026-12-24. It gave SIGNOFF PASS on both configurations, all four planted faults caught, in
 2368 s and 142 CPU-min. That commit differs from ci12's only in comments and in one merged
-control source, and every printed figure equals ci12's to the printed digit. Bench times in
+control source, and every figure of README section 2 came out as ci12 printed it. Bench times in
 minutes, summed over their runs: supply 66.7 (36 runs), frame 18.9, power 16.0, model 11.0,
 settle 7.5, inl 4.7, stab 2.1, startup 2.1, gain 2.1, flow 1.8, noise 1.1, amp 2.2, and the
 faults 2.4 minutes of wall time. A supply sample took about 1.85 min against 3.25 in ci12.
-Scratch runs the same day agree: tt sample 1 of the supply deck took 100 s alone (11,649
-time points, 35,523 iterations, 84 % of it in the device load), and two or four samples at
-once took 97 to 109 s each. The cut is the machine's, not the decks': the same work ran
+Scratch runs the same day agree: tt sample 1 of the supply deck took 100 s beside three
+other decks (11,649 time points, 35,523 iterations, 84 % of it in the device load), and two
+or four samples at once took 97 to 109 s each. The cut is the machine's, not the decks': the same work ran
 about 1.7 times faster than on the day of ci12, so 142 CPU-min is this run's figure and a
-slower machine gives more. On two cores it comes to about 71 min of sign-off. In the same
-scratch runs, abstol 1e-10 changed nothing, and abstol 1e-10 with vntol 1e-5 saved 6 % and
-moved placements by up to 6 uV, so neither was kept.
+slower machine gives more. Shared evenly over two cores it would be about 71 min (not run
+on two cores). In the same scratch runs, abstol 1e-10 saved no time and moved no placement
+by more than 0.1 uV, and abstol 1e-10 with vntol 1e-5 saved 6 % but moved placements by up
+to 8 uV, so neither was kept.
 
 **10.5 Crossings and over-range on the closed circuit.** Item 5.3's table was made on the
 circuit before section 9 (one dark line, transfer-state margins only). After run ci13,
