@@ -74,7 +74,8 @@ def write_table(results, frames, run, path):
         f"The model drives VDDA with a {AMPLITUDE_V * 1e3:.0f} mV peak sine and reads "
         f"{frames} consecutive frames of 16 pixels at each frequency. The coupling of each "
         "placement comes from the model bench's supply run at that corner, on the extracted "
-        f"amplifier (run {run}). A point fails when its worst pixel error passes "
+        f"amplifier with nominal devices (run {run}), so mismatch, which the supply row's "
+        "samples include, is not in these figures. A point fails when its worst pixel error passes "
         f"{LIMIT_MV:g} mV, the specification's limit for a 20 mV step. The single-ended "
         "columns give the error of OUTP alone, before the twin subtraction.",
         "",

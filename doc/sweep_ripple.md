@@ -2,7 +2,7 @@
 
 <!-- written by model/sweep_ripple.py (make sweep-ripple); do not edit by hand -->
 
-The model drives VDDA with a 20 mV peak sine and reads 1000 consecutive frames of 16 pixels at each frequency. The coupling of each placement comes from the model bench's supply run at that corner, on the extracted amplifier (run ci13). A point fails when its worst pixel error passes 1 mV, the specification's limit for a 20 mV step. The single-ended columns give the error of OUTP alone, before the twin subtraction.
+The model drives VDDA with a 20 mV peak sine and reads 1000 consecutive frames of 16 pixels at each frequency. The coupling of each placement comes from the model bench's supply run at that corner, on the extracted amplifier with nominal devices (run ci13), so mismatch, which the supply row's samples include, is not in these figures. A point fails when its worst pixel error passes 1 mV, the specification's limit for a 20 mV step. The single-ended columns give the error of OUTP alone, before the twin subtraction.
 
 ## tt
 
