@@ -7,7 +7,7 @@ export PDK  := ihp-sg13g2
 PDK_ROOT    ?= /opt/pdk
 export PDK_ROOT
 PYTHON      ?= python3
-# a Python with the klayout module, for the layout picture
+# a Python with the klayout module, for the layout pictures
 PYTHON_EXE  ?= python3
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONFIG      := signoff/kreadcolumn.toml
@@ -47,9 +47,11 @@ corners: build
 	@$(PROGRESS) build/signoff/kreadcolumn signoff run $(CONFIG)
 	$(MAKE) mismatch crossings overrange-corners
 
-# ---- drawn amplifier and later stages ---------------------------------------------------------
+# ---- drawn cells ----------------------------------------------------------------------------
 layout: layout-build
-	@$(PROGRESS) build/signoff/sc_amp signoff run signoff/sc_amp.toml
+	@for cell in sc_amp $(LEAVES); do \
+	    $(PROGRESS) build/signoff/$$cell signoff run signoff/$$cell.toml || exit 1; \
+	done
 	$(MAKE) layout-png
 
 # ---- model, ripple sweep and datasheet ------------------------------------------------------

@@ -26,6 +26,11 @@
 .include include/bench_channel.spice
 .include include/controls.spice
 
+* With the extracted bias, the PHI2 state's operating point at 27 C found no solution by gmin
+* or source stepping and fell back to a transient one. A 1 Tohm shunt at every node, 1000
+* times weaker than the DC holders below, lets it converge.
+.option rshunt=1e12
+
 .param hi = {vddd}
 
 vdda VDDA 0 {vdd}

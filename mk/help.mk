@@ -10,7 +10,7 @@ help:
 	@printf '%-24s %-58s %-40s %s\n' \
 	    Target Run Inputs "Typical time" \
 	    "make check" "kit, tools and Python modules, one line for each missing" "PDK_ROOT, PATH, PYTHON, PYTHON_EXE, FLOW_HOME" "1 s" \
-	    "make build" "check, netlists, synthesis and the drawn sc_amp" "xschem/, rtl/, layout/sc_amp.tcl" "10 s" \
+	    "make build" "check, netlists, synthesis and the drawn cells" "xschem/, rtl/, layout/" "1 min" \
 	    "make typical" "build, then the frame bench at tt" "benches/frame.sp, spice/" "6 min" \
 	    "make unit" "unit tests" "tests/" "10 s" \
 	    "make test" "unit tests, then signoff run on every configuration" "signoff/*.toml, benches/" "40 min (75 on 2 cores)" \
@@ -18,7 +18,8 @@ help:
 	    "make mismatch" "gain bench, 30 mismatch samples at tt" "runs/mismatch.toml" "11 min" \
 	    "make crossings" "gain, settle, stab, startup and supply at nine crossings" "runs/recorded.toml" "15 min" \
 	    "make overrange" "over-range read at the three corners" "runs/recorded.toml" "4 min" \
-	    "make layout" "sc_amp drawn, signed off alone, and its picture" "layout/, signoff/sc_amp.toml" "2 min" \
+	    "make layout" "each drawn cell signed off alone, and its picture" "layout/, signoff/CELL.toml" "10 min" \
+	    "make pixel-tile" "kit DRC deck on nine drawn pixels abutted at their pitch" "layout/pixel.tcl" "20 s" \
 	    "make frame-cells" "frame with the transistor-level sequencer, against co-simulation" "benches/frame_cells.sp, benches/frame.sp" "60 min" \
 	    "make shifter-crossing" "level shifter at VDDD 1.08 V, VDDA 3.6 V, sf, 0 C" "benches/shifter_crossing.sp" "1 min" \
 	    "make seq-bench" "sequencer bench in Icarus" "rtl/sequencer.sv, tb/seq/" "2 s" \

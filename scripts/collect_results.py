@@ -30,6 +30,7 @@ _SAMPLE = re.compile(r"^sample\s+(\d+)\s+(\S+)\s+(\S+)\s*$", re.M)
 _FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 _OUT = re.compile(r"--out\s+build/runs/([\w.-]+)")
 _TARGET = re.compile(r"^([\w.-]+):")
+_EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic\s*$", re.M)
 
 
 class ResultError(ValueError):
@@ -160,6 +161,17 @@ def one_folder(parent, what):
     return folders[0]
 
 
+def cells_source(cells):
+    """'schematic', 'extracted amplifier' (sc_amp alone) or 'extracted NAME, NAME, ...' from
+    the cell headers of a run's cells.spice."""
+    extracted = sorted(set(_EXTRACTED.findall(cells)))
+    if not extracted:
+        return "schematic"
+    if extracted == ["sc_amp"]:
+        return "extracted amplifier"
+    return "extracted " + ", ".join(extracted)
+
+
 def bench_sources(spec):
     """Where each bench's figures come from, judged by the cells its runs simulated."""
     sources = {}
@@ -170,9 +182,7 @@ def bench_sources(spec):
         found = set()
         for run in runs:
             if (run / "run.sp").is_file():
-                cells = read_text(run / "cells.spice")
-                extracted = re.search(r"^\* sc_amp, extracted", cells, re.M)
-                found.add("extracted amplifier" if extracted else "schematic")
+                found.add(cells_source(read_text(run / "cells.spice")))
             elif (run / "command.log").is_file():
                 if bench.name not in COMMAND_SOURCES:
                     raise ResultError(f"{bench}: a command bench with no known source")

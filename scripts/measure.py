@@ -10,7 +10,8 @@ A deck writes one line per reading, for example `sample 3 40000 0.3521`
 `step 2 -1.2e-4 3.1e-3` (placement, differential and single-ended change in volts) or
 `rail vdda 3.3 -5.1e-4` (supply, its voltage and the average current of its source).
 `frame-cells` is the frame with the transistor-level sequencer, which has no known flag, and
-`compare` gives the largest output difference between two frame logs.
+`compare` gives the largest output difference between two frame logs. `startup` also fails
+when the node that the bench holds is not a net of the bias cell that the run simulated.
 Every post-processing step fails loudly on a missing, short or garbled log.
 """
 
@@ -33,6 +34,10 @@ RAILS = ("vdda", "vddd")
 # (four twin pairs in PHI1, column 0 in PHI2), and the amplifier's eight capacitors and output
 SETTLE_CASES = {1: 16, 2: 4}
 AMP_CASES = {1: 8, 2: 1}
+# column sink cases: a rising (1) and a falling (2) full-scale step
+COLUMN_CASES = (1, 2)
+# the start-up bench holds the bias core through this inner net
+HOLD_CELL, HOLD_NET = "bias", "pg"
 # an unknown shorter than this share of a tick is taken as integration noise
 SPAN_TOLERANCE = 1e-3
 
@@ -245,6 +250,65 @@ def settle_figures(text, expected=SETTLE_CASES):
     return figures
 
 
+def column_figures(text):
+    """Each line is `column CASE LINE step error`: the step to the value 500 ns after it and
+    the value 80 ns after it less that one. Each error is a share of its own step, and the
+    worst over both cases and every line is the figure."""
+    cases = {}
+    for case, line, step, error in records(text, "column", 4):
+        if int(case) not in COLUMN_CASES:
+            raise MeasureError(f"unknown column case {case:g}")
+        lines = cases.setdefault(int(case), {})
+        if int(line) in lines:
+            raise MeasureError(f"column case {int(case)} line {int(line)} given twice")
+        if step == 0 or (step > 0) != (int(case) == 1):
+            raise MeasureError(f"column case {int(case)} line {int(line)}: case 1 must rise "
+                               "and case 2 must fall")
+        lines[int(line)] = abs(error / step) * 100
+    if sorted(cases) != list(COLUMN_CASES) or sorted(cases[1]) != sorted(cases[2]):
+        raise MeasureError("both cases must be given on the same lines")
+    return {"settle_pct": max(max(lines.values()) for lines in cases.values())}
+
+
+def subcircuit_nets(netlist, cell):
+    """Nets of one subcircuit in a SPICE netlist: its ports and every node of its elements
+    (an element's words after its name, up to the first parameter; X lines end in a model or
+    subcircuit name and other elements may too, which is harmless for a lookup of one net)."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    nets = None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            nets = {word.lower() for word in words[2:] if "=" not in word}
+        elif nets is not None and head.startswith(".ends"):
+            return nets
+        elif nets is not None and not head.startswith(("*", ".")):
+            for word in words[1:]:
+                if "=" in word:
+                    break
+                nets.add(word.lower())
+    if nets is None:
+        raise MeasureError(f"no subcircuit {cell} in the run's netlist")
+    raise MeasureError(f"subcircuit {cell} has no .ends")
+
+
+def hold_node(directory):
+    path = Path(directory) / "cells.spice"
+    if not path.is_file():
+        raise MeasureError(f"no netlist at {path}")
+    if HOLD_NET not in subcircuit_nets(path.read_text(errors="replace"), HOLD_CELL):
+        raise MeasureError(f"{HOLD_NET.upper()} is not a net of {HOLD_CELL}, so the bench's hold "
+                           "would be a new node that holds nothing")
+
+
 def amp_figures(text):
     figures = settle_figures(text, AMP_CASES)
     figures["settle_pct"] = max(figures["phi1_pct"], figures["phi2_pct"])
@@ -260,9 +324,11 @@ def log_text(argument):
 
 
 def main(argv):
-    kinds = ("frame", "frame-cells", "power", "inl", "supply", "settle", "amp", "op", "compare")
+    kinds = ("frame", "frame-cells", "power", "inl", "supply", "settle", "amp", "column",
+             "startup", "op", "compare")
     if len(argv) < 2 or argv[1] not in kinds or argv[1] == "compare" and len(argv) != 4:
-        print("usage: measure.py frame|frame-cells|power|inl|supply|settle|amp|op [LOG]\n"
+        print("usage: measure.py frame|frame-cells|power|inl|supply|settle|amp|column|startup|op "
+              "[LOG]\n"
               "       measure.py compare LOG LOG", file=sys.stderr)
         return 2
     failure = None
@@ -290,6 +356,11 @@ def main(argv):
             figures = supply_figures(text)
         elif argv[1] == "amp":
             figures = amp_figures(text)
+        elif argv[1] == "column":
+            figures = column_figures(text)
+        elif argv[1] == "startup":
+            hold_node(Path(argv[2]).parent if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "."))
+            figures = {}
         else:
             figures = settle_figures(text)
     except MeasureError as error:

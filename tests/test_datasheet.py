@@ -151,3 +151,12 @@ def test_results_set_with_a_gap_fails(tmp_path, missing):
     (copy / missing).unlink()
     with pytest.raises((datasheet.DatasheetError, results.ResultError)):
         datasheet.load(copy)
+
+
+def test_cells_source_names_each_extracted_cell():
+    cells = ("* The cells of bench column\n* bias, extracted by Magic\n.subckt bias A\n.ends\n"
+             "* pixel, extracted by Magic\n* ota, from build/netlist/ota.spice\n")
+    assert results.cells_source(cells) == "extracted bias, pixel"
+    assert results.cells_source("* sc_amp, extracted by Magic\n") == "extracted amplifier"
+    assert results.cells_source("* ota, from build/netlist/ota.spice\n") == "schematic"
+    assert results.cells_source("") == "schematic"

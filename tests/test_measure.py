@@ -407,3 +407,60 @@ def test_transient_operating_point_fails_a_frame(tmp_path):
     path = tmp_path / "run.log"
     path.write_text("Note: Transient op started\n" + frame_log(9e-6))
     assert run("frame", path).returncode != 0
+
+
+# ---- column sink ----------------------------------------------------------------------------
+def column_log(rising, falling):
+    lines = [f"column 1 {line} {step} {error}" for line, (step, error) in enumerate(rising)]
+    lines += [f"column 2 {line} {step} {error}" for line, (step, error) in enumerate(falling)]
+    return "\n".join(lines) + "\n"
+
+
+def test_column_worst_line_and_step_in_both_orders():
+    slow_fall = column_log([(0.3, -3e-4), (0.3, 1e-4)], [(-0.3, 1e-4), (-0.3, 6e-4)])
+    slow_rise = column_log([(0.3, -1e-4), (0.3, -6e-4)], [(-0.3, 3e-4), (-0.3, 1e-4)])
+    assert measure.column_figures(slow_fall)["settle_pct"] == pytest.approx(0.2)
+    assert measure.column_figures(slow_rise)["settle_pct"] == pytest.approx(0.2)
+
+
+def test_column_error_is_a_share_of_its_own_step():
+    small = column_log([(0.15, -3e-4)], [(-0.3, 3e-4)])
+    assert measure.column_figures(small)["settle_pct"] == pytest.approx(0.2)
+
+
+def test_column_swapped_direction_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.column_figures(column_log([(-0.3, 1e-4)], [(0.3, 1e-4)]))
+
+
+def test_column_missing_or_garbled_case_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.column_figures("column 1 0 0.3 -1e-4\n")
+    with pytest.raises(measure.MeasureError):
+        measure.column_figures("column 1 0 0.3 -1e-4\ncolumn 2 1 -0.3 1e-4\n")
+    with pytest.raises(measure.MeasureError):
+        measure.column_figures("column 1 0 0.3 -1e-4\ncolumn 2 0 -0.3 nan\n")
+    with pytest.raises(measure.MeasureError):
+        measure.column_figures("column 1 0 0.3 -1e-4\ncolumn 1 0 0.3 -1e-4\ncolumn 2 0 -0.3 1e-4\n")
+    with pytest.raises(measure.MeasureError):
+        measure.column_figures("column 1 0 0.3\ncolumn 2 0 -0.3 1e-4\n")
+
+
+# ---- start-up hold node ---------------------------------------------------------------------
+def test_startup_hold_net_found_on_a_continuation_line():
+    assert run("startup", CASES / "startup_held" / "run.log").returncode == 0
+
+
+def test_startup_unlabelled_hold_net_fails():
+    result = run("startup", CASES / "startup_unlabelled" / "run.log")
+    assert result.returncode == 1
+    assert "PG is not a net of bias" in result.stderr
+
+
+def test_startup_without_netlist_or_cell_fails(tmp_path):
+    (tmp_path / "run.log").write_text("start_us = 0.4\n")
+    assert run("startup", tmp_path / "run.log").returncode == 1
+    (tmp_path / "cells.spice").write_text(".subckt col_sink COL VBN VBNC VSS\n.ends\n")
+    assert run("startup", tmp_path / "run.log").returncode == 1
+    (tmp_path / "cells.spice").write_text(".subckt bias VDDA PG VSS\nR1 PG VSS 1k\n")
+    assert run("startup", tmp_path / "run.log").returncode == 1
