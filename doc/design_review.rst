@@ -281,8 +281,13 @@ doc/design_notes.md, section 9.
    * - DR-32
      - The pixel MIM and start-up faults go blind once their leaves are drawn.
      - serious
-     - Later stage: the faults move into the drawing scripts.
-     - carried in signoff/pending until the leaves are drawn.
+     - The MIM fault patches layout/pixel.tcl (MIM drawn 2.77 um square) and the start-up
+       fault leaves MS1 out of layout/bias.tcl, both rebuilt by make layout-build. PG is
+       labelled in the bias layout, and scripts/measure.py startup fails when PG is not a net
+       of the extracted bias.
+     - planted faults pixel_mim_half (conv_gain) and startup_removed (bias_startup) in the
+       channel's sign-off of run ci14, startup_removed in the bias configuration's;
+       tests/test_measure.py (startup_unlabelled); make model-fault (design notes, item 11.4).
    * - DR-33
      - The amp row stepping the dark lines too would leave no differential step to judge.
      - minor
@@ -302,8 +307,10 @@ doc/design_notes.md, section 9.
        bench recorded. Run ci12 took 242 CPU-min, 117 of them in the supply bench; run
        ci13 of the same decks on a later day took 142 CPU-min (supply 67), within the
        150 that the next stage needs, because the machine ran about 1.7 times faster
-       (design notes, item 10.4).
-     - .ci/run time report; design notes, items 9.11, 10.3 and 10.4.
+       (design notes, item 10.4). With every leaf drawn, run ci14 took 258 CPU-min
+       (supply 115): the budget is missed and carried in signoff/pending as ci_cpu_budget
+       (design notes, item 11.8).
+     - .ci/run time report; design notes, items 9.11, 10.3, 10.4 and 11.8. Open.
    * - DR-36
      - A plain wire joining the dark units dilutes their coupling ratios.
      - minor

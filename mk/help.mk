@@ -13,7 +13,7 @@ help:
 	    "make build" "check, netlists, synthesis and the drawn cells" "xschem/, rtl/, layout/" "1 min" \
 	    "make typical" "build, then the frame bench at tt" "benches/frame.sp, spice/" "6 min" \
 	    "make unit" "unit tests" "tests/" "10 s" \
-	    "make test" "unit tests, then signoff run on every configuration" "signoff/*.toml, benches/" "40 min (75 on 2 cores)" \
+	    "make test" "unit tests, then signoff run on every configuration" "signoff/*.toml, benches/" "70 min (130 on 2 cores)" \
 	    "make corners" "signoff run of the channel, then the three below" "signoff/kreadcolumn.toml, runs/" "75 min" \
 	    "make mismatch" "gain bench, 30 mismatch samples at tt" "runs/mismatch.toml" "11 min" \
 	    "make crossings" "gain, settle, stab, startup and supply at nine crossings" "runs/recorded.toml" "15 min" \

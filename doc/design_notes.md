@@ -590,7 +590,7 @@ than 1 % of its own resistance.
 
 **8.4 Model-moving fault.** `make model-fault` runs the model bench at tt in a copy with
 tests/faults/pixel_mim_half.patch applied (pixel MIM at 2.77 um square instead of
-3.92 um). On 2026-12-23 it gave C_pix 17.77 fF (29.49 fF without the patch), a model gain
+3.92 um; then a patch of the schematic, since item 11.4 one of the drawing). On 2026-12-23 it gave C_pix 17.77 fF (29.49 fF without the patch), a model gain
 of 14.27 uV/e- (8.60) and a transistor gain of 14.11 uV/e- (8.50), so conv_gain fails
 above its 12 uV/e- while the model follows within 1.11 %. The same patch is the planted
 fault pixel_mim_half of the channel's sign-off, which must fail conv_gain.
@@ -972,3 +972,159 @@ Each crossing runs at its own temperature. PHI1 and PHI2 are the settle bench's 
 its stepping cases; ss_hot is slow_cold's process, supplies and models at 70 C, which is
 where the settle row of ci13 found its worst, so the two give the same figures. The phase
 margins are the worst of the three feedback states.
+
+## 11. Drawn leaves
+
+This stage draws the four analog leaves that were still schematics, each with its own Magic
+script in the manner of layout/sc_amp.tcl and its own configuration, and the channel's
+configuration lists them with their layouts, so that every row simulates their C-only
+extractions. The drawing helpers of sc_amp.tcl (rect, hwire, vwire, via, stack, riser,
+port_label, place) moved unchanged into layout/draw.tcl, which every script sources; the
+sc_amp GDS that it writes is the same as before (KLayout's LayoutDiff, run here once).
+
+| Leaf          | Drawn size (um) | Area in the channel's count | Wiring (fF) | Own row, worst of three corners |
+|---------------|-----------------|------------------------------|-------------|----------------------------------|
+| pixel         | 8.53 x 6.2 (pitch 7.35 x 6.2) | 32 units: 1,691 um2 | 14.85 | pixel_inl 0.087 % FS (fast_hot), limit 1 |
+| col_sink      | 8.92 x 9.85     | 8: 703 um2                   | 10.52       | column_settle 0.031 % (slow_cold, 70 C), limit 0.1 |
+| bias          | 115.6 x 103.1   | 1: 11,918 um2                | 404.4       | bias_start 0.27 us (slow_cold), limit 2 |
+| level_shifter | 15.6 x 14.76    | 15: 3,454 um2                | 17.13       | shift_delay 1.25 ns (slow_cold at VDDA 3.6 V), limit 5 |
+| sc_amp        | (section 9)     | 1: 34,055 um2                | 1,741.6     | amp_settle 0.0096 % (slow_cold, 70 C), limit 0.1 |
+
+Sizes, areas and wiring are signoff's figures of run ci14 (CELL.area_um2 is the bounding
+box; CELL.wiring_fF the C-only extraction's wiring). The pixel's pitch, 7.35 x 6.2 um, is
+smaller than its bounding box because its NWell and thick-oxide edges overlap the next
+cell's; nine copies abutted at that pitch pass the kit's DRC deck (`make pixel-tile`, run
+here on commit 8472e60). The channel's area, counted as the drawn leaves and the logic, is
+57,294 um2 (0.057 mm2): 32 pixel units, 8 sinks, one bias, 15 level shifters, sc_amp, and the sequencer's
+routed core of 76 x 72 um (item 8.5). The row and clock drivers' line inverters are kit
+devices in hand-written SPICE and are not drawn, so they are not in that sum.
+
+**11.1 A listed neighbour without a layout leaves a row met on the schematic.** The first
+pixel configuration listed the column sink, bias, tgate and level shifter as schematics, as
+the plan's text for the leaf benches suggests, and `signoff run` answered "bias, col_sink,
+tgate, level_shifter has no layout yet; met on the schematic", which fails the row. Each
+leaf configuration now lists every drawn cell that its bench uses, with its layout, so the
+leaf rows are judged on extractions throughout, which is stricter than the plan. The pixel
+bench's closed input switch, which is a tgate inside the drawn sc_amp, stands as its two
+kit devices with the tgate's sizes. The bias bench had included the sink's schematic with
+a `.include` of its own, which signoff does not see; it now lists the drawn sink instead.
+
+**11.2 Pixel pitch and junctions.** The pitch is set by the thick-oxide rules: in x the
+clamp's ThickGateOx must overlap the next cell's select device or leave a gap of at least
+0.86 um, and in y the reset device's ThickGateOx must stay 0.86 um from the tap strip. The
+clamp is drawn as two 2 um fingers with E on their shared middle stripe, which takes E's
+junction from 1.36 to 0.76 um2 against one 4 um finger (as the drawing script's comment computes it), and
+the follower is split the same way so that the row is 2 um tall. The extracted pixel node
+is 31.25 fF at tt in the model bench of run ci14, against 29.49 fF on the schematic
+(run ci13); the pixel wiring adds about 4.3 fF on E (a scratch extraction: 1.85 fF to VSS,
+0.88 to VDDA, 0.38 to VAB, 0.31 to the follower's source).
+
+**11.3 The pixel bench read 0 e- high in its first frame.** The pixel resets pull VRST
+about 2 mV below its operating point within the first frame, so the first sample, at 0 e-,
+read 1.5 mV high, which alone made 0.49 % FS at tt. Fix: frame 0 only warms the bias up,
+and frame k + 1 injects k times 10,000 e-. At fast_hot, Sparse 1.3 stopped with 'timestep
+too small' on the bias core's PG as the four reset lines rose together at the end of
+FLUSH; the bench solves with KLU.
+
+**11.4 The half-size MIM left its bottom plate floating.** With tests/faults/
+pixel_mim_half.patch applied (the MIM drawn 2.77 um square), the M5 bottom plate no longer
+reached the two VSS stacks at the top of the cell, so the extraction had a plate joined to
+nothing, and the model bench's pixel deck found no operating point (singular matrix at
+that plate). The fault is meant to halve the capacitor, not to cut it off. Fix: two M5
+straps run from the plate's centre line up to the stacks. At the product's size they lie
+inside the plate, and the merged layers of the product's GDS are the same as before (Metal1,
+Metal2, Via4, Metal5, MIM and TopMetal1 compared with KLayout). `make model-fault` then
+on commit 8472e60 (on 2026-12-24, with the noise deck of item 11.6) gave C_pix 19.31 fF
+against 31.25 fF without the patch, a model gain of 13.32 uV/e- and a transistor gain of
+13.18 uV/e-, so conv_gain fails above its 12 uV/e- while the model follows within 1.07 %.
+In run ci14 the planted fault pixel_mim_half failed conv_gain at all three corners (12.38
+to 13.98 uV/e-).
+
+**11.5 Bias drawing.** Magic writes the kit's rppd without its EXTBlock layer, which the
+DRC deck needs over every body and head; layout/bias_gds.py adds it over each rppd cell's
+pSD after Magic has written the GDS (a trap that signoff's help names). MS2 (0.3 x 40 um)
+uses the generator's plain gate bar, because the joined one runs over the narrow stripes
+and comes within 0.16 um of them (M1.b). MN1 and MN2 were first split into 1 um fingers for
+an A B B A row; with the model's narrower fingers the mirror's output conductance changed,
+IU fell 10 % and the column sink's current 17 % at tt, so they keep the schematic's single
+2 um finger, side by side between two dummies.
+
+**11.6 The noise bench's PHI2 state found no operating point with the extracted bias.**
+The model bench runs the noise deck at each corner's own temperature. At 27 C (tt) the PHI2
+state's operating point, after the PHI1 one, failed gmin and source stepping with a
+singular matrix reported at rppd ladder nodes of the extracted bias, and ngspice fell back
+to a transient operating point, which the model bench refuses (scratch run x_model). The
+noise row itself, at 70 C, converged. Fix: `.option rshunt=1e12` in benches/noise.sp, a
+1 Tohm shunt at every node, 1000 times weaker than the deck's DC holders. At tt and 70 C
+the noise row gave 155.78 e- with it and 155.82 e- without (scratch runs x_noise2 and
+x_noise, extracted leaves), and the model bench at tt then gave a model error of 1.06 %.
+
+**11.7 Start-up bench on an extraction.** The start-up benches hold the bias core through
+`xbias.pg`. An extraction without a PG label would have made that a new, unconnected node,
+so the benches would have held nothing and still passed. The bias layout labels PG, and
+`scripts/measure.py startup` reads the run's cells.spice and fails unless PG is a port or
+net of the bias subcircuit (cases tests/cases/startup_held and startup_unlabelled). The
+start-up fault now leaves MS1 out of layout/bias.tcl.
+
+**11.8 Cost of the extracted leaves.** The extractions add nodes (the bias alone about 400
+fF of wiring in 780 netlist lines) but no devices, and the decks take about as many time
+points as before (a supply sample at tt: 9,470 rows). Scratch runs at tt, beside three to
+five other decks on the 8-core machine: a supply sample took 180 CPU-s against 143 CPU-s for
+the schematic leaves in a run beside it (runs x_supply and x_supply_old), the frame 451
+CPU-s, start-up 78 CPU-s, the model bench 440 CPU-s. 
+
+Run ci14, the clean-clone `.ci/run` of commit 8472e60 with an empty HOME on this machine
+(sign-off with four jobs), gave SIGNOFF PASS on all six configurations and every planted
+fault caught (pixel_mim_half at 12.38 to 13.98 uV/e-, startup_removed at 14 us in the
+channel and in the bias configuration), in 4087 s of wall time and 258 CPU-min, over the
+180 CPU-min budget. Bench times in minutes, summed over their runs: supply 114.7 (36 runs),
+frame 30.4, power 21.7, model 20.4, settle 13.5, inl 9.5, stab 5.0, gain 4.7, startup 4.7,
+amp 2.9, noise 2.8, flow 2.0, the leaf benches 4.6 (pixel 141 s, column 53 s, bias 20 s,
+shifter 13 s of wall time), and the channel's faults 278 s of wall time. Against run ci13
+(142 CPU-min) each channel bench took 1.4 (power) to 2.5 (noise) times as long. Two causes were measured:
+- The extracted leaves hold 127 more MOS instances than the schematics (each finger of the
+  pixel's follower and clamp, the sink's cascode and the shifter's pull-downs is its own
+  device in the extraction: pixel 7 against 5, col_sink 5 against 2, level_shifter 12
+  against 10, bias 81 against 72), and the device load is most of a deck's time. Side by
+  side at tt (runs x_supply and x_supply_old), a supply sample took 1.26 times as long for
+  the same number of time points.
+- The machine ran slower than on the day of ci13: a supply sample of the ci13 decks took
+  143 CPU-s here against about 100 s then, and a supply sample of the new decks took 219
+  CPU-s alone on the machine at 19:45 UTC against 180 CPU-s beside four other decks two
+  hours earlier, so a run's CPU time moves by a fifth or more with the machine's state.
+The budget is therefore missed and carried in signoff/pending (ci_cpu_budget). The plan
+names the supply bench as the first cut (architecture, section 12); no deck was changed in
+this stage, because a change must first be shown to give the same figures at each corner,
+and no such change was made or measured here.
+
+**11.9 Schematic leaves against extracted leaves.** The table gives each row's worst at
+each corner in run ci13 (sc_amp extracted, the four leaves as schematics) and in run ci14
+(every drawn cell extracted), as ci13 / ci14. Both runs are clean-clone `.ci/run`s on
+this machine.
+
+| Row | Unit | tt | slow_cold | fast_hot |
+|-----|------|----|-----------|----------|
+| conv_gain | uV/e- | 8.639 / 8.144 | 7.976 / 7.558 | 9.351 / 8.762 |
+| inl | % FS | 0.03055 / 0.04537 | 0.01256 / 0.0271 | 0.07018 / 0.0923 |
+| settle_phi1 | % | 0.0003887 / 0.001205 | 0.0004261 / 0.0009041 | 0.0003534 / 0.001141 |
+| settle_phi2 | % | 0.0001946 / 0.0004129 | 0.002978 / 0.002917 | 0.0001775 / 0.0001473 |
+| supply_step | mV | 0.1522 / 0.08665 | 0.1428 / 0.09322 | 0.1647 / 0.0918 |
+| read_noise | e- rms | 149.8 / 155.8 | 155.2 / 160.8 | 144.6 / 151 |
+| pm_dm | deg | 73.38 / 73.38 | 74.89 / 74.89 | 71.43 / 71.43 |
+| pm_cm | deg | 72.67 / 72.67 | 73.31 / 73.31 | 71.93 / 71.92 |
+| bias_startup | us | 0.3172 / 0.3062 | 0.4383 / 0.4335 | 0.2242 / 0.2126 |
+| power | mW | 2.126 / 2.132 | - | - |
+| model_cg | % | 1.013 / 1.064 | 0.942 / 0.9977 | 1.109 / 1.142 |
+| read_frame | pixels | 16 / 16 | 16 / 16 | 16 / 16 |
+
+Settling is the worst of its stepping cases, supply_step the worst of the 12 mismatch
+samples, noise at 70 C, power at tt only, model_cg the model's error against the transistor
+gain. The conversion gain fell by 5.7 % at tt because the extracted pixel node is 31.25 fF
+against 29.48 fF on the schematic (model bench, tt): the drawn junctions and 4.3 fF of wiring
+on E. The read noise rose by about 6 e- with the larger C_pix, which raises the pixel's kT/C
+in electrons. INL rose from 0.031 to 0.045 % FS at tt and PHI1 settling from 0.0004 to
+0.0012 %, both far within their limits. The worst supply step fell from 0.15 to 0.09 mV; the
+extracted netlists hold other devices (split fingers) in another order, so the same seeds
+need not draw the same mismatch samples, and the two figures are not a like-for-like
+comparison of one sample set (not checked further here).
+Phase margins and the sequencer's figures did not move. Every row passed in both runs.
