@@ -1092,7 +1092,11 @@ shifter 13 s of wall time), and the channel's faults 278 s of wall time. Against
   143 CPU-s here against about 100 s then, and a supply sample of the new decks took 219
   CPU-s alone on the machine at 19:45 UTC against 180 CPU-s beside four other decks two
   hours earlier, so a run's CPU time moves by a fifth or more with the machine's state.
-The budget is therefore missed and carried in signoff/pending (ci_cpu_budget). The plan
+Run ci14b, the same of commit 5df3e73 (ci14's commit with these notes, the README and
+signoff/pending changed) started at 20:20 UTC, gave the same verdicts and every figure of
+every configuration to the printed digit, in 4233 s and 271 CPU-min (supply 138.9 min in 36
+runs, frame 27.0, model 21.0, power 19.8, settle 14.8, inl 9.9). The budget is therefore
+missed and carried in signoff/pending (ci_cpu_budget). The plan
 names the supply bench as the first cut (architecture, section 12); no deck was changed in
 this stage, because a change must first be shown to give the same figures at each corner,
 and no such change was made or measured here.
