@@ -21,19 +21,20 @@ $(LAYOUT_DIR)/sc_amp.gds: layout/sc_amp.tcl layout/draw.tcl
 # ---- drawn leaves ------------------------------------------------------------------------
 # Each leaf's script works in its own folder, so that the generator cells of two scripts
 # never share a .mag file.
-DRAWN      := $(filter-out bias,$(LEAVES))
-$(DRAWN:%=$(LAYOUT_DIR)/%.gds): $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl
+define draw_leaf
 	@mkdir -p $(LAYOUT_DIR)/$*
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > $(LAYOUT_DIR)/$*.log 2>&1 \
 	    || { cat $(LAYOUT_DIR)/$*.log; exit 1; }
 	@test -s $@ && test -s $(LAYOUT_DIR)/$*/$*.mag || { cat $(LAYOUT_DIR)/$*.log; exit 1; }
+endef
+
+DRAWN      := $(filter-out bias,$(LEAVES))
+$(DRAWN:%=$(LAYOUT_DIR)/%.gds): $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl
+	$(draw_leaf)
 
 # Magic writes the bias ladder's rppd units without EXTBlock, so KLayout adds it to the GDS.
-$(LAYOUT_DIR)/bias.gds: layout/bias.tcl layout/draw.tcl layout/bias_gds.py
-	@mkdir -p $(LAYOUT_DIR)/bias
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias.tcl > $(LAYOUT_DIR)/bias.log 2>&1 \
-	    || { cat $(LAYOUT_DIR)/bias.log; exit 1; }
-	@test -s $@ && test -s $(LAYOUT_DIR)/bias/bias.mag || { cat $(LAYOUT_DIR)/bias.log; exit 1; }
+$(LAYOUT_DIR)/bias.gds: $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl layout/bias_gds.py
+	$(draw_leaf)
 	$(PYTHON_EXE) layout/bias_gds.py $@
 
 # ---- schematic for LVS and the models configuration --------------------------------------

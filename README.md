@@ -30,7 +30,7 @@ counts pixels: four rows of four active pixels and one dark pixel.
 
 | Block         | Source                  | Content |
 |---------------|-------------------------|---------|
-| pixel         | xschem/pixel.sch        | hv PMOS hard reset, hv NMOS follower and select, cap_cmim node (31.2 fF at tt drawn, in the model bench of run ci14; 29.5 fF on the schematic, run ci13), hv NMOS over-range clamp from VAB |
+| pixel         | xschem/pixel.sch        | hv PMOS hard reset, hv NMOS follower and select, cap_cmim node (31.2 fF at tt extracted, in the model bench of run ci14; 29.5 fF on the schematic, run ci13), hv NMOS over-range clamp from VAB |
 | col_sink      | xschem/col_sink.sch     | cascoded hv NMOS sink, 1.5 unit currents, one on each of the eight column lines |
 | level_shifter | xschem/level_shifter.sch| 1.2 V to 3.3 V, cross-coupled hv PMOS with hv NMOS pull-downs |
 | ota           | xschem/ota.sch          | folded cascode, hv PMOS input pair, fully differential |
