@@ -317,6 +317,13 @@ doc/design_notes.md, section 9.
      - The units join through their shared electrode (four units of a-Se capacitance and
        dark current); no wire load is added to the dark node.
      - spice/pixel_array.spice; benches/include/ase.spice; supply bench.
+   * - DR-37
+     - The ripple and over-range figures overstated their scope; no document named the
+       output load or the longest integration.
+     - minor
+     - Stated in the kreadcolumn datasheet, sections 3, 7 and 8, and in Supply ripple over
+       long frames.
+     - make datasheet; make sweep-ripple.
 
 5. Changes to the plan made while building
 ==========================================

@@ -25,6 +25,11 @@ import channel_model as model                  # noqa: E402
 AMPLITUDE_V = 0.02
 LIMIT_MV = 1.0
 FREQUENCIES = np.logspace(3, 7, 17)
+# What the kernel leaves out; the datasheet's supply section prints the same words.
+RIPPLE_SCOPE = ("The kernel counts VDDA movement from the end of the signal sample onwards. "
+                "Movement before the signal sample shifts a lit pixel's read in proportion to "
+                "its charge and is not in it, so these figures understate the error of a lit "
+                "frame.")
 
 
 def load_params(path):
@@ -78,6 +83,8 @@ def write_table(results, frames, run, path):
         "samples include, is not in these figures. A point fails when its worst pixel error passes "
         f"{LIMIT_MV:g} mV, the specification's limit for a 20 mV step. The single-ended "
         "columns give the error of OUTP alone, before the twin subtraction.",
+        "",
+        RIPPLE_SCOPE,
         "",
     ]
     for corner, rows in results.items():

@@ -15,9 +15,11 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import collect_results as results              # noqa: E402
 import measure                                 # noqa: E402
+from sweep_ripple import RIPPLE_SCOPE          # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP_MV = 20.0
@@ -647,7 +649,18 @@ def write_markdown(data, traces, images, path):
                     f"{corner['res']}, {corner['cap']}, {corner['hbt']}", f"{corner['vdd']:g}",
                     f"{corner['params']['vddd']:g}", f"{corner['temp']:g}"]
                    for corner in corners])
-    text += [""]
+    text += [
+        "",
+        "OUTP and OUTN must each be loaded by the next stage's 1 pF sampler in every phase. "
+        "Every figure is for that load, and with no load the differential loop's phase "
+        "margin in the reset state falls below the specification's 60 deg.",
+        "",
+        "Every figure is for an integration of at most 3.6 us, the longest that the benches "
+        "run. The sensor model's 1 pA dark current adds 6,240 e- a millisecond to every "
+        "pixel, dark ones included, and a 30 ms exposure at that current saturates the "
+        "pixels, so the channel then fails to read them.",
+        "",
+    ]
 
     # 4. electrical characteristics
     verdicts = ", ".join(f"{config} {entries.get('verdict', 'not recorded')}"
@@ -756,7 +769,8 @@ def write_markdown(data, traces, images, path):
         f"![Model supply error by placement and corner]({images['supply']})",
         "",
         "The error under sinusoidal VDDA ripple against frequency is given in "
-        "[Supply ripple over long frames](sweep_ripple.md), with its picture below.",
+        "[Supply ripple over long frames](sweep_ripple.md), with its picture below. "
+        + RIPPLE_SCOPE,
         "",
         "![Supply ripple against frequency](img/sweep_ripple.png)",
         "",
@@ -770,8 +784,11 @@ def write_markdown(data, traces, images, path):
                           ("overrange", "of the over-range reads at the three corners")):
         corner_names, lines = pivot(data, config, data["rows"]["recorded"])
         target = recorded.get(config, "a recorded run")
+        scope = (" The figure is for the pixel transferred after the over-range pixel and "
+                 "for the next read. A pixel of the same row transferred before it moves more "
+                 "and is not covered." if config == "overrange" else "")
         text += [f"The table below gives the figures {words}, from `{target}` on the "
-                 "extracted amplifier, against the project's own rows.", ""]
+                 f"extracted amplifier, against the project's own rows.{scope}", ""]
         text += table(["Figure", *corner_names, "Limit", "Unit"], lines) if lines else \
             [f"The {config} run recorded no figure against a row of its own."]
         text += [""]

@@ -50,6 +50,10 @@ The channel is specified for VDDA from 3 to 3.6 V, VDDD from 1.08 to 1.32 V and 
 | slow_cold | ss | wcs, wcs, wcs | 3 | 1.08 | 0 |
 | fast_hot | ff | bcs, bcs, bcs | 3.6 | 1.32 | 70 |
 
+OUTP and OUTN must each be loaded by the next stage's 1 pF sampler in every phase. Every figure is for that load, and with no load the differential loop's phase margin in the reset state falls below the specification's 60 deg.
+
+Every figure is for an integration of at most 3.6 us, the longest that the benches run. The sensor model's 1 pA dark current adds 6,240 e- a millisecond to every pixel, dark ones included, and a 30 ms exposure at that current saturates the pixels, so the channel then fails to read them.
+
 ## 4. Electrical characteristics
 
 The table below gives every row of the specification. Min and max are taken over the three corners and typ is the tt figure. A row with mismatch samples gives the worst sample at each corner. Stretch rows gate nothing. The verdicts of run ci13 were: kreadcolumn PASS, sc_amp PASS.
@@ -149,7 +153,7 @@ The model's nominal error for the same step at each placement is its coupling (f
 
 ![Model supply error by placement and corner](img/datasheet_supply.png)
 
-The error under sinusoidal VDDA ripple against frequency is given in [Supply ripple over long frames](sweep_ripple.md), with its picture below.
+The error under sinusoidal VDDA ripple against frequency is given in [Supply ripple over long frames](sweep_ripple.md), with its picture below. The kernel counts VDDA movement from the end of the signal sample onwards. Movement before the signal sample shifts a lit pixel's read in proportion to its charge and is not in it, so these figures understate the error of a lit frame.
 
 ![Supply ripple against frequency](img/sweep_ripple.png)
 
@@ -167,7 +171,7 @@ The table below gives the figures at the process, supply and temperature crossin
 | crossing_startup | 0.385 | 0.227 | 0.248 | 0.345 | 0.304 | 0.334 | 0.285 | 0.276 | 0.357 | at most 2 | us |
 | crossing_supply | 0.0169 | 0.0112 | 0.0112 | 0.0075 | 0.0141 | 0.0132 | 0.013 | 0.0073 | 0.0117 | at most 1 | mV |
 
-The table below gives the figures of the over-range reads at the three corners, from `make overrange-corners` on the extracted amplifier, against the project's own rows.
+The table below gives the figures of the over-range reads at the three corners, from `make overrange-corners` on the extracted amplifier, against the project's own rows. The figure is for the pixel transferred after the over-range pixel and for the next read. A pixel of the same row transferred before it moves more and is not covered.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Unit |
 |---|---|---|---|---|---|
@@ -209,10 +213,7 @@ The open items of the project's pending list, as committed with this datasheet, 
 
 ```
 ota_current_fast_hot            plan budget missed: the OTA draws 532 uA at fast_hot against 450 uA (409 uA at tt, one unit current of it for the cascode gate diode); a tail 15 % smaller keeps 450 uA but puts the slow_cold time constant over 7.5 ns
-clamp_level                     plan target missed: with 2 Me- the over-range clamp holds the pixel node at 1.21 V (tt), 0.98 V (slow_cold) and 1.44 V (fast_hot) instead of 1.4 V; the neighbour's over-range error stays within 0.17 % FS and the next read within 0.03 % FS; needs a VAB that tracks an hv NMOS threshold
-layout_pixel                    not built yet: the pixel is not drawn; its locked limits file is copied and no configuration includes it
-layout_col_sink                 not built yet: the column sink is not drawn; its locked limits file is copied and no configuration includes it
-layout_bias                     not built yet: the bias is not drawn; its locked limits file is copied and no configuration includes it
-layout_level_shifter            not built yet: the level shifter is not drawn; its locked limits file is copied and no configuration includes it
+clamp_level                     plan target missed: with 2 Me- the over-range clamp holds the pixel node at 1.21 V (tt), 0.98 V (slow_cold) and 1.44 V (fast_hot) instead of 1.4 V; the over-range error of the neighbour transferred after it stays within 0.17 % FS and that of the next read within 0.03 % FS; needs a VAB that tracks an hv NMOS threshold
 cmfb_dummy                      not drawn: a 0.3/0.45 um dummy on CMC gated by PHIRB cut the output common-mode step at PHIR opening from 8.3-13.7 mV to 3.0-4.1 mV on the schematic, but the drawing helper's 0.3 um device breaks M1/M2/M3 rules; the step is common mode and no row moved (design notes, item 9.9)
+ci_cpu_budget                   plan budget missed: run ci14 (clean-clone .ci/run of commit 8472e60, every leaf extracted) took 258 CPU-min against 180, and run ci14b of commit 5df3e73 271; the extractions add 127 MOS instances (split fingers) and a supply sample took 1.26 times as long side by side, and the machine ran slower than for run ci13 (142 CPU-min); the supply bench is the first cut (design notes, item 11.8)
 ```

@@ -4,6 +4,8 @@
 
 The model drives VDDA with a 20 mV peak sine and reads 1000 consecutive frames of 16 pixels at each frequency. The coupling of each placement comes from the model bench's supply run at that corner, on the extracted amplifier with nominal devices (run ci13), so mismatch, which the supply row's samples include, is not in these figures. A point fails when its worst pixel error passes 1 mV, the specification's limit for a 20 mV step. The single-ended columns give the error of OUTP alone, before the twin subtraction.
 
+The kernel counts VDDA movement from the end of the signal sample onwards. Movement before the signal sample shifts a lit pixel's read in proportion to its charge and is not in it, so these figures understate the error of a lit frame.
+
 ## tt
 
 The table below gives the error at tt; 0 of 17 frequencies fail.
