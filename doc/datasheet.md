@@ -215,5 +215,5 @@ The open items of the project's pending list, as committed with this datasheet, 
 ota_current_fast_hot            plan budget missed: the OTA draws 532 uA at fast_hot against 450 uA (409 uA at tt, one unit current of it for the cascode gate diode); a tail 15 % smaller keeps 450 uA but puts the slow_cold time constant over 7.5 ns
 clamp_level                     plan target missed: with 2 Me- the over-range clamp holds the pixel node at 1.21 V (tt), 0.98 V (slow_cold) and 1.44 V (fast_hot) instead of 1.4 V; the over-range error of the neighbour transferred after it stays within 0.17 % FS and that of the next read within 0.03 % FS; needs a VAB that tracks an hv NMOS threshold
 cmfb_dummy                      not drawn: a 0.3/0.45 um dummy on CMC gated by PHIRB cut the output common-mode step at PHIR opening from 8.3-13.7 mV to 3.0-4.1 mV on the schematic, but the drawing helper's 0.3 um device breaks M1/M2/M3 rules; the step is common mode and no row moved (design notes, item 9.9)
-ci_cpu_budget                   plan budget missed: run ci14 (clean-clone .ci/run of commit 8472e60, every leaf extracted) took 258 CPU-min against 180, and run ci14b of commit 5df3e73 271; the extractions add 127 MOS instances (split fingers) and a supply sample took 1.26 times as long side by side, and the machine ran slower than for run ci13 (142 CPU-min); the supply bench is the first cut (design notes, item 11.8)
+ci_cpu_budget                   plan budget missed: run ci14 (clean-clone .ci/run of commit 8472e60, every leaf extracted) took 258 CPU-min against 180, run ci14b of commit 5df3e73 271 and run ci15 of commit 8ca70f3 198; the extractions add 127 MOS instances (split fingers) and a supply sample took 1.26 times as long side by side, and the machine ran slower than for run ci13 (142 CPU-min); the supply bench is the first cut (design notes, item 11.8)
 ```

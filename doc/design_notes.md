@@ -1100,6 +1100,10 @@ missed and carried in signoff/pending (ci_cpu_budget). The plan
 names the supply bench as the first cut (architecture, section 12); no deck was changed in
 this stage, because a change must first be shown to give the same figures at each corner,
 and no such change was made or measured here.
+Run ci15, the clean-clone `.ci/run` of commit 8ca70f3 (ci14's decks; only documents
+changed) with an empty HOME on 2026-12-25 (sign-off with four jobs), gave SIGNOFF PASS on
+all six configurations in 3143 s and 198 CPU-min (supply 101.3 min in 36 runs, frame 21.6, power 15.0, model 13.0,
+settle 10.5, inl 6.7), still over the budget.
 
 **11.9 Schematic leaves against extracted leaves.** The table gives each row's worst at
 each corner in run ci13 (sc_amp extracted, the four leaves as schematics) and in run ci14
